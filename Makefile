@@ -1,0 +1,50 @@
+# Espalto build and checks
+
+CELLS := espalto_bias espalto_input_stage espalto_second_stage espalto_cmfb espalto_rrl espalto_feedback
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/espalto.toml
+PYTHON ?= python3
+BENCH ?= gain
+CORNER ?= tt
+
+.PHONY: all netlists test typical sim signoff check pending clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf; HOME/.xschem must exist or xschem can exit 1 with no netlist
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem --netlist_filename $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Run every bench of the whole circuit at typical and print its figures
+typical: netlists
+	@for bench in gain chop noise bw stab wake supply; do \
+		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Sign off every configuration in signoff/, then list what is still open
+signoff: netlists
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+check: test signoff pending
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+# Espalto measurement package
+
+from espalto.measure import MeasureError
+
+__all__ = ["MeasureError"]

@@ -1,0 +1,153 @@
+# Espalto bench post-processing
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from espalto import measure
+from espalto.measure import MeasureError
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    if not Path(folder).is_dir():
+        raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
+    return Path(folder)
+
+
+def load(args, scale="time"):
+    path = run_folder() / args.file
+    table = measure.read_table(path, scale)
+    print(f"{args.bench}: read {len(table[scale])} points from {path}", file=sys.stderr)
+    return table
+
+
+# Benches
+
+def gain_figures(args):
+    table = load(args)
+    time = table["time"]
+    vout = measure.column(table, args.vout)
+    vin = measure.column(table, args.vin)
+    gain = measure.closed_loop_gain(time, vout, vin, args.fchop, args.periods, args.t_switch)
+    return [("gain", gain), ("gain_db", 20 * math.log10(abs(gain)))]
+
+
+def chop_figures(args):
+    table = load(args)
+    time = table["time"]
+    vout = measure.column(table, args.vout)
+    vint = measure.column(table, args.vint)
+
+    # offset and ripple from the output
+    offset = measure.input_offset(time, vout, args.fchop, args.periods, args.gain)
+    off, on, reduction = measure.ripple_reduction(time, vout, args.fchop, args.periods, args.t_on)
+
+    # settling of the ripple-loop integrator
+    # The integrator can settle near zero, so its band is 2% of its step, and at least
+    # 1 mV, which is 20 nA of Gm3 current or 27 uV at the input.
+    final = measure.period_mean(time, vint, args.fchop, args.periods, time[-1])
+    initial = measure.period_mean(time, vint, args.fchop, 1, args.t_on)
+    settle = measure.settling_time(time, vint, args.fchop, args.t_on, final, 0.02,
+                                   step=final - initial, floor=1e-3)
+
+    return [("offset_uv", offset * 1e6), ("ripple_off_mv", off * 1e3), ("ripple_on_mv", on * 1e3),
+            ("ripple_reduction_db", reduction), ("rrl_settle_us", settle * 1e6)]
+
+
+def wake_figures(args):
+    table = load(args)
+    time = table["time"]
+    vout = measure.column(table, args.vout)
+    vcint = measure.column(table, args.vcint)
+    if not args.t_ramp < args.t_pd < args.t_wake < time[-1]:
+        raise MeasureError("times must satisfy t_ramp < t_pd < t_wake < end of run")
+
+    # power-up against the output just before power-down
+    before = measure.period_mean(time, vout, args.fchop, args.periods, args.t_pd)
+    powerup = measure.settling_time(time, vout, args.fchop, args.t_ramp, before, 0.001, stop=args.t_pd)
+
+    # wake against the output at the end of the run
+    final = measure.period_mean(time, vout, args.fchop, args.periods, time[-1])
+    wake = measure.settling_time(time, vout, args.fchop, args.t_wake, final, 0.001)
+    wake_fine = measure.settling_time(time, vout, args.fchop, args.t_wake, final, 0.0005)
+
+    droop = measure.droop(time, vcint, args.t_pd, args.t_wake)
+    return [("powerup_us", powerup * 1e6), ("wake_us", wake * 1e6), ("wake_fine_us", wake_fine * 1e6),
+            ("cint_droop_mv", droop * 1e3)]
+
+
+def noise_figures(args):
+    table = load(args, scale="frequency")
+    frequency = table["frequency"]
+    density = measure.column(table, args.inoise)
+    folded, harmonics = measure.folded_noise(frequency, density, args.fchop, args.f)
+    return [(f"noise_{args.f:g}hz_nv", folded * 1e9),
+            ("noise_harmonics", harmonics)]
+
+
+# Command line
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m espalto.post",
+                                  description="Print Espalto bench figures from ngspice wrdata files.")
+    benches = top.add_subparsers(dest="bench", required=True)
+
+    def bench(name, figures, help_text):
+        sub = benches.add_parser(name, help=help_text)
+        sub.set_defaults(figures=figures)
+        sub.add_argument("--file", required=True, help="wrdata file, relative to SIGNOFF_DIR")
+        sub.add_argument("--fchop", type=float, required=True, help="chopper frequency in Hz")
+        return sub
+
+    sub = bench("gain", gain_figures, "closed-loop gain from a two-level input")
+    sub.add_argument("--t-switch", type=float, required=True, help="time of the level change in s")
+    sub.add_argument("--periods", type=int, default=8)
+    sub.add_argument("--vout", default="vout", help="differential output column")
+    sub.add_argument("--vin", default="vin", help="differential input column")
+
+    sub = bench("chop", chop_figures, "offset, ripple and ripple-loop settling")
+    sub.add_argument("--t-on", type=float, required=True, help="time rrl_en rises in s")
+    sub.add_argument("--periods", type=int, default=8)
+    sub.add_argument("--gain", type=float, default=100.0, help="nominal gain")
+    sub.add_argument("--vout", default="vout", help="differential output column")
+    sub.add_argument("--vint", default="vint", help="integrator differential output column")
+
+    sub = bench("wake", wake_figures, "power-up, wake-up and Cint droop")
+    sub.add_argument("--t-ramp", type=float, default=0.0, help="start of the supply ramp in s")
+    sub.add_argument("--t-pd", type=float, required=True, help="start of power-down in s")
+    sub.add_argument("--t-wake", type=float, required=True, help="release of power-down in s")
+    sub.add_argument("--periods", type=int, default=8)
+    sub.add_argument("--vout", default="vout", help="differential output column")
+    sub.add_argument("--vcint", default="vcint", help="Cint differential voltage column")
+
+    sub = bench("noise", noise_figures, "chopped input noise folded from a held-chopper spectrum")
+    sub.add_argument("--f", type=float, default=10.0, help="frequency of the figure in Hz")
+    sub.add_argument("--inoise", default="inoise", help="input-referred density column in V/rtHz")
+
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        figures = args.figures(args)
+    except (MeasureError, OSError) as error:
+        print(f"{args.bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    # print only once every figure is known
+    for name, value in figures:
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

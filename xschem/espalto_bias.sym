@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 100 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
+L 4 -120 0 -100 0 {}
+T {vdd} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=vss dir=inout}
+L 4 -120 20 -100 20 {}
+T {vss} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=ibias dir=in}
+L 4 -120 40 -100 40 {}
+T {ibias} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=pd dir=in}
+L 4 -120 60 -100 60 {}
+T {pd} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=pd_b dir=in}
+L 4 -120 80 -100 80 {}
+T {pd_b} -95 74 0 0 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=vbn dir=out}
+L 4 100 0 120 0 {}
+T {vbn} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=vbp dir=out}
+L 4 100 20 120 20 {}
+T {vbp} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=vcn dir=out}
+L 4 100 40 120 40 {}
+T {vcn} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=vcp dir=out}
+L 4 100 60 120 60 {}
+T {vcp} 95 54 0 1 0.2 0.2 {}
+T {@symname} 0 -35 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 105 0 0 0.2 0.2 {hcenter=true}
