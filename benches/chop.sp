@@ -22,5 +22,10 @@ let vint = v(xcore.xrrl.int_outp) - v(xcore.xrrl.int_outn)
 set wr_singlescale
 set wr_vecnames
 wrdata chop.txt vout vint
+
+* report the output common mode, so a sample stuck at a rail is seen
+let vcm = (v(outp) + v(outn)) / 2
+meas tran output_cm avg vcm from=260u to=300u
+echo "output_cm_v = $&output_cm" 
 .endc
 .end

@@ -193,7 +193,7 @@ C {lab_pin.sym} 280 640 0 0 {name=l66 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 320 670 0 0 {name=l67 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 320 640 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {NMOS cascode} 360 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 640 0 0 {name=MS1 W=1.6 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 640 0 0 {name=MS1 W=0.8 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -202,8 +202,8 @@ C {lab_pin.sym} 720 610 0 0 {name=l69 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 680 640 0 0 {name=l70 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 720 670 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 640 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {fixed sink 4 uA, the CMFB sinks carry the rest of the 8 uA branch} 760 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=MS2 W=1.6 L=1 nf=1 mult=1
+T {fixed sink 2 uA, the CMFB sinks carry the rest of the 9 uA branch} 760 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=MS2 W=0.8 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -212,8 +212,8 @@ C {lab_pin.sym} 1120 610 0 0 {name=l73 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 1080 640 0 0 {name=l74 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1120 670 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 640 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {fixed sink 4 uA} 1160 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 640 0 0 {name=MR1 W=2 L=1 nf=1 mult=1
+T {fixed sink 2 uA} 1160 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 640 0 0 {name=MR1 W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -222,8 +222,8 @@ C {lab_pin.sym} 1520 610 0 0 {name=l77 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 1480 640 0 0 {name=l78 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1520 670 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 640 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {CMFB sink, equal to the CMFB mirror diode, 0 to 10 uA covers the mirror errors of the fold} 1560 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MR2 W=2 L=1 nf=1 mult=1
+T {CMFB sink, twice the CMFB mirror diode, 0 to 20 uA covers the mismatch of the fold and tail mirrors} 1560 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MR2 W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

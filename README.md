@@ -1,0 +1,98 @@
+# Espalto
+
+Espalto is a chopper-stabilized bridge amplifier IP on SKY130 for a duty-cycled pressure-sensor
+chip. It amplifies the output of a 5 kOhm resistive Wheatstone bridge by 40 dB into a 10 pF
+converter input, holds its input offset within 30 uV without trim, and wakes from power-down to
+a settled reading within 150 us. It runs from 1.62 to 1.98 V and from -40 to 85 C.
+
+The amplifier is fully differential, in inverting resistive feedback. A chopped folded cascode
+with an nfet_01v8_lvt pair drives a Miller-compensated second stage. An AC-coupled ripple-reduction
+loop (RRL) senses the chopper ripple at the output through 1 pF capacitors, passes it through a
+cascoded current buffer and a demodulating chopper into two integrators, and cancels the input
+stage's offset current at the fold nodes with a correction transconductor (Gm3).
+
+```
+ bridge --Rin--+---------------------- Rf ----------------------------+
+ (inp, inn)    | sp, sn                                               |
+               v                                                      |
+              CH1 -> LVT pair -> fold -> cascodes -> o1 -CH2-> m -> second stage (Cm) -+-> outp, outn -> 10 pF
+                                  ^                                ^                   |
+                                  |                                +------ CMFB <------+
+                                 Gm3 <-- integrators (Cint) <-CH3-- current buffer <-- Cs
+                                          (isolated in power-down)
+  clk -> gate on pd and chop_en -> non-overlapping ph1, ph2 for CH1, CH2, CH3; tick
+  ibias 5 uA -> bias mirrors -> gated bias voltages for every block
+```
+
+## Results
+
+Every figure below is from the schematic: xschem leaf cells with junction areas and estimated wire
+loads, simulated in ngspice by `signoff`. None is from an extracted layout or the model yet. The
+run is `signoff run signoff/espalto.toml` recorded in [runs/signoff.md](runs/signoff.md), whose
+table gives every corner and sample. The worst value over the corners and samples that the row
+names is shown.
+
+RESULTS_TABLE
+
+Noise is an estimate: a `.noise` run with the choppers held, folded at the odd harmonics of
+200 kHz (ngspice has no periodic noise analysis, and its devices are silent in a transient).
+
+## Ports of espalto_core
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | bridge outputs, common mode VDD/2 |
+| outp, outn | output | to the converter, common mode VDD/2 |
+| ibias | input | 5 uA bias current, sunk to vss in every mode |
+| clk | input | 200 kHz chopper clock, may run in power-down |
+| pd | input | power-down, high active |
+| chop_en | input | high for chopping; low holds every chopper straight and resets the integrators |
+| rrl_en | input | high for the ripple loop; low resets the integrators, Gm3 keeps its bias |
+| atest_en, atest | input, analog | test switch and test pin for one integrator output |
+| tick | output | one pulse a chopper cycle, stopped by pd, never by chop_en |
+
+Leaving power-down, the chopper clock restarts on a whole phase and the integrating capacitors
+are reconnected on the second tick, once their amplifiers are biased. In power-down the bias is
+off, the CMFB reference divider is open, o1 and m are pulled to vss so that the outputs float at
+the bridge common mode through Rf, and each Cint is isolated by T-switches whose middle nodes are
+held at sp and sn.
+
+## Using this repository
+
+You need the tools that the project's checks run on: `signoff` (the project's sign-off command,
+installed on the build machine), ngspice, xschem, GNU make, Python 3 with numpy, scipy and
+pytest, and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the sign-off: its last line says
+SIGNOFF PASS, OPEN, PARTIAL or FAIL, and only SIGNOFF PASS is signed off. Every row that is not
+met yet, and every part of the specification not yet built, is listed in `signoff/pending`,
+which CI prints.
+
+On a fresh machine, run the whole circuit at typical and print its figures with
+
+    make typical
+
+and run the tests (unit tests, the whole sign-off on every configuration in `signoff/`, and the
+list of open items) with
+
+    make check
+
+`.ci/run` installs the Python packages and calls `make check`. While you design, run one bench at
+one corner, for example `make sim BENCH=chop CORNER=ss_cold`.
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells and their symbols |
+| spice/ | the clock generator (kit standard cells) and the top level `espalto_core` |
+| benches/ | ngspice testbenches; `clockgen.sp` and `rrl_unit.sp` are block benches run outside CI |
+| espalto/ | measurement code that the benches' post scripts run |
+| tests/ | pytest tests of the measurement code, inputs in tests/cases/ |
+| signoff/ | the locked limits, the sign-off configuration and the open items |
+| runs/ | recorded runs |
+| doc/ | design review and design notes |
+
+## Status
+
+This is the first release: every block is a first-cut transistor design, and the whole circuit
+amplifies the bridge at typical. The drawn input stage, the real-number model, the test-mode
+sequencer and its flow, the production-test procedure and the datasheet are not built yet, and
+are listed in `signoff/pending` with every unmet row.
