@@ -12,8 +12,9 @@ the output common mode sat 80 mV above VDD/2 at tt. The fold branch is the diffe
 two mirrored currents, and the tail (Vds 0.34 V) read 5% high while the fold sources (Vsd
 0.25 V) read 5% low against their diodes at 0.7 and 1.1 V. About 4 uA was left for the
 branch, less than the fixed sink, so the CMFB pair ran out of range. The fold sources
-now give 50 uA, the fixed sink takes 4 uA and the CMFB sinks (0 to 10 uA) the rest, with
-a 10 uA CMFB tail. The output common mode is now within 50 mV of VDD/2 at every corner.
+now give 50 uA, and the CMFB sinks carry most of the branch current, with a 10 uA CMFB
+tail. The output common mode is within 70 mV of VDD/2 in every corner and sample of the
+chop bench.
 
 Fold source in triode at ss_cold
 --------------------------------
@@ -49,10 +50,20 @@ settled, and the ripple reduction reached 43 to 71 dB.
 Offset from the integrator ripple
 ---------------------------------
 With 2.5 uA buffer currents from W/L 1/1 devices, the buffer mismatch, chopped by CH3,
-left a 15 mV triangle on the integrator outputs. Gm3 turned it into a chopper-rate
+left a 10 mV triangle on the integrator outputs. Gm3 turned it into a chopper-rate
 current at the fold nodes, and CH2 demodulated part of it to DC, so the offset read up to
-120 uV. The buffer now runs at 0.6 uA from W/L 1/4 sinks and W/L 8/2 sources, and the tt
-samples read -24 to +21 uV.
+120 uV. A first step (0.6 uA, W/L 1/4 sinks) brought the offset to -29 to +15 uV over 32
+samples. The buffers now run at 0.3 uA from W/L 2/16 sinks and W/L 32/4 sources, the
+triangle is 0.5 to 2.5 mV, and the offset reads -6.9 to +7.8 uV over the 32 samples.
+
+Outputs stuck at vss in one sample
+----------------------------------
+Mismatch sample 3 gave a ripple reduction of -3 dB at every corner and an offset of under
+1 uV. Its outputs sat at 8 mV and the m nodes at 1.62 V from the operating point on. The
+fold branch needed more sink current than the fixed 4 uA and the CMFB's 0 to 10 uA could
+give, so the CMFB saturated and the first stage latched high. The fixed sinks are now 2 uA
+and the CMFB sinks twice the CMFB mirror diode (0 to 20 uA). The chop bench now prints the
+output common mode, so a sample stuck at a rail is seen at once.
 
 Transients five times too slow
 ------------------------------

@@ -27,14 +27,14 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - CH2 sits at the first-stage output (o1 to m), so every first-stage device is
        between the choppers.
      - offset row, 8 samples at four corners
-     - see ``runs/signoff.md``; tt samples read -24 to +21 uV
+     - -6.9 to 7.8 uV over 32 samples
    * - R2
      - A plain switch at 0.81 V and ss_cold is nearly off (160 kOhm), which adds
        64 nV/rtHz.
      - serious
      - CH1 pairs nfet_03v3_nvt (W/L 6/0.5) with pfet_01v8 (6/0.15).
      - noise bench prints ``ch1_ron_ohm``
-     - 399 Ohm at tt; ss_cold in ``runs/signoff.md``
+     - 399 Ohm at tt, noise 34.6 nV/rtHz at ss_hot, the worst corner
    * - R3
      - Floating Cint plates with an uncascoded buffer give a loop DC gain of about 6
        and no common-mode reference.
@@ -43,7 +43,7 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
        the bridge common mode. A common-mode loop on the integrator outputs sets the
        current-buffer sources. The buffer is cascoded with an LVT PMOS.
      - ripple and pm_rrl rows, ``rrl_settle_us`` from the chop bench
-     - ripple reduction 43 to 71 dB at tt, pm_rrl 87 deg at tt
+     - 30 of 32 samples at 25 to 75 dB; pm_rrl 81.6 deg at ff_hot
    * - R4
      - Loop-on and loop-off ripple from two runs could compare two different dies.
      - serious
@@ -62,7 +62,7 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - serious
      - Halving reltol is checked once at tt against 1 uV of offset and 2 us of wake.
      - ``runs/convergence.md``
-     - see that record
+     - offset moved by at most 0.13 uV, wake by 0.63 us
    * - R7
      - The suite was estimated at 550 CPU minutes.
      - serious
@@ -70,21 +70,21 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
        the clock generator was cut to 6 cells, which made every transient several
        times faster.
      - ``runs/cpu_time.md``
-     - see that record
+     - every bench within budget; chop 81 s, wake 193 s
    * - R8
      - One leaking switch moves 10 pF by 100 mV in 1 ms at ff_hot.
      - serious
      - Every Cint plate reaches its node through a T-switch whose middle node is held
        at sp or sn while isolated.
      - wake bench prints ``cint_droop_mv``
-     - -0.011 mV over 1 ms at tt with 3 mV of emulated offset
+     - 0.04 to 0.16 mV over 1 ms at the four corners, with 3 mV of emulated offset
    * - R9
      - Whole-period windows quantise the wake figure to 5 us.
      - serious
      - pd falls 100 ns after a clk edge, and wake is read from a one-period sliding
        average with the crossing interpolated.
      - wake row, ``test_settling_exponential_with_ripple``
-     - 23.2 us at tt
+     - 19.6 to 27.6 us over the corners
    * - R10
      - A sequencer counting the chopper phases freezes in chopping-off, and one
        counting raw clk runs through power-down.
@@ -105,13 +105,13 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - serious
      - The ripple loop is designed for 40 dB at the worst sample.
      - ripple and ripple_stretch rows
-     - see ``runs/signoff.md``
+     - two samples with almost no offset stay under 20 dB (``runs/ripple_attempts.md``)
    * - R13
      - A 56 uA tail gives only 0.55 mS of gm1 at ss_hot.
      - minor
      - Tail of 70 uA on an LVT pair of W/L 60/0.5.
      - noise and iq_active rows
-     - 29.98 nV/rtHz and 197.6 uA at tt
+     - 34.6 nV/rtHz at ss_hot, 195.2 uA at tt
    * - R14
      - With its loads off, the second stage draws bridge current through Rf in
        power-down.
@@ -125,7 +125,7 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - 100 nA budget for the clock input and logic. The supply bench holds the clock
        generator's kit cells.
      - iq_pd row at ff_hot
-     - see ``runs/signoff.md``
+     - 97.2 nA at ff_hot
    * - S1
      - The wake bench had no offset, so a circuit that loses Cint's correction in
        power-down would wake as fast as a good one.
@@ -134,7 +134,7 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
        stands for a 3 mV pair offset, and lets the ripple loop settle for 300 us before
        pd. It runs at all four corners.
      - wake row, ``cint_droop_mv``
-     - wake 23.2 us at tt with the correction held on Cint
+     - wake 19.6 to 27.6 us over the corners with the correction held on Cint
    * - S2
      - No bench runs the sequencer or the test modes on transistors.
      - serious
@@ -148,4 +148,4 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - serious
      - The middle nodes connect to sp and sn, which the powered bridge holds at VDD/2.
      - ``cint_droop_mv`` in the wake bench at every corner
-     - -0.011 mV at tt
+     - 0.04 to 0.16 mV at the four corners

@@ -1,0 +1,38 @@
+# Sign-off run of the first release
+
+`signoff run signoff/espalto.toml` on commit ff2f160, 2026-12-23, on the 8-core build machine.
+Every figure is from the schematic. The table below is copied unchanged from the run's
+`build/signoff/espalto/spec/table.md`, which signoff writes. Its last line was
+
+    SIGNOFF OPEN espalto (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+
+because every failed row is in `signoff/pending`. The spec check took about 8 minutes of wall time.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 | 39.991 | dB | tt | 39.991 | 39.991 | met on the schematic |
+| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 | 39.706 | dB | ss_cold | 39.706 | 40.132 | met on the schematic |
+| Input offset without trim, every mismatch sample | at least -30, at most 30 | 7.7735 | uV | ss_cold sample 8 | -6.9083 | 7.7735 | met on the schematic |
+| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 | -3.4101 | dB | ff_hot sample 5 | -3.4101 | 75.019 | missed on the schematic |
+| Output ripple reduction, stretch goal | at least 30 | -3.4101 | dB | ff_hot sample 5 | -3.4101 | 75.019 | missed on the schematic (stretch) |
+| Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 | 34.553 | nV/rtHz | ss_hot | 23.981 | 34.553 | met on the schematic |
+| Closed-loop -3 dB bandwidth | at least 20 | 45.46 | kHz | ss_hot | 45.46 | 75.913 | met on the schematic |
+| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 | 27.568 | us | ss_hot | 19.575 | 27.568 | met on the schematic |
+| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 | 30.076 | us | ss_hot | 23.84 | 30.076 | met on the schematic (stretch) |
+| Active supply current | at most 240 | 195.19 | uA | tt | 195.19 | 195.19 | met on the schematic |
+| Power-down supply current | at most 500 | 97.158 | nA | ff_hot | 97.158 | 97.158 | met on the schematic |
+| Phase margin of the differential feedback loop | at least 45 | 102.68 | deg | ss_cold | 102.68 | 107.76 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 61.638 | deg | tt | 61.638 | 62.872 | met on the schematic |
+| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 | 81.624 | deg | ff_hot | 81.624 | 84.025 | met on the schematic |
+| Start-up from the supply ramp to 0.1% of the final output | at most 1000 | 51.486 | us | ss_hot | 44.256 | 51.486 | met on the schematic |
+| Model against transistors, wake-up time | at most 15 |  | % |  |  |  | not measured |
+| Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
+| Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+
+The two ripple samples under 20 dB are sample 5 at ff_hot (-3.4 dB, 0.032 mV loop-off ripple and
+0.048 mV loop-on ripple) and sample 5 at ss_cold (13.5 dB, 0.229 mV and 0.048 mV). Sample 5 has
+almost no input offset, so its loop-off ripple is at the loop's own floor. Every other sample
+reaches 25 to 75 dB. The attempts on this row are recorded in `runs/ripple_attempts.md`.
