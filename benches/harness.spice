@@ -1,4 +1,4 @@
-* bench harness: bridge, bias, clock, load and the core
+* bench harness
 .include $ROOT/benches/bridge.spice
 
 * bias current, sunk by the core

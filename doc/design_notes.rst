@@ -88,6 +88,23 @@ final value. In samples whose correction is near zero that band is a few microvo
 the script stopped. The band is now 2% of the integrator's step after rrl_en rises, and
 at least 1 mV (20 nA of Gm3 current).
 
+Kit flops and clock gates in ngspice
+------------------------------------
+With ngspice's default trapezoidal steps, the kit's dfrtp_1, dfrbp_2 and dlclkp cells
+toggled falsely in some mismatch samples at ss_cold: a flop with its D input held high
+changed state every half period, and cint_on with it, which isolated Cint at random. A
+run of the same cells with reltol 1e-5 showed no fault, so the fault is numerical. Gear
+integration (``method=gear`` in the sign-off configuration) removed it in the eight
+ss_cold samples of the chop bench, where every flop and gate then counted its edges
+right, at the cost of 40 to 80% more CPU time. The kit's cell netlists carry no
+junction areas, so their internal nodes have almost no capacitance, which is the likely
+reason. In the clock generator's own bench the opposite holds: with Gear its flops toggle
+after chop_en changes, and with trapezoidal steps of at most 5 ns and chgtol 1e-16 they
+do not, so that bench keeps those settings (``benches/blocks.toml``). Even then it shows
+a 1 ns glitch on the gated chopper clock at the first clk edge after pd falls. This
+stays open in ``signoff/pending`` until the cells are simulated from their extracted
+layout.
+
 Start-up of the clock gate
 --------------------------
 The kit's latches start from an operating point in which their state is arbitrary, so

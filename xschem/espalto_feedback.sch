@@ -31,30 +31,37 @@ C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=RF2 W=0.35 L=250 model=res_hig
 C {lab_pin.sym} 1500 -30 0 0 {name=l10 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 1500 30 0 0 {name=l11 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1480 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 1560 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 160 0 0 {name=RF3 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 130 0 0 {name=l13 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 300 190 0 0 {name=l14 sig_type=std_logic lab=f3}
 C {lab_pin.sym} 280 160 0 0 {name=l15 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 360 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 160 0 0 {name=RF4 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 130 0 0 {name=l16 sig_type=std_logic lab=f3}
 C {lab_pin.sym} 700 190 0 0 {name=l17 sig_type=std_logic lab=f4}
 C {lab_pin.sym} 680 160 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 760 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 160 0 0 {name=RF5 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 130 0 0 {name=l19 sig_type=std_logic lab=f4}
 C {lab_pin.sym} 1100 190 0 0 {name=l20 sig_type=std_logic lab=f5}
 C {lab_pin.sym} 1080 160 0 0 {name=l21 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 1160 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 160 0 0 {name=RF6 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 130 0 0 {name=l22 sig_type=std_logic lab=f5}
 C {lab_pin.sym} 1500 190 0 0 {name=l23 sig_type=std_logic lab=f6}
 C {lab_pin.sym} 1480 160 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 1560 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 320 0 0 {name=RF7 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 290 0 0 {name=l25 sig_type=std_logic lab=f6}
 C {lab_pin.sym} 300 350 0 0 {name=l26 sig_type=std_logic lab=f7}
 C {lab_pin.sym} 280 320 0 0 {name=l27 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 360 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=RF8 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 290 0 0 {name=l28 sig_type=std_logic lab=f7}
 C {lab_pin.sym} 700 350 0 0 {name=l29 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 680 320 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 760 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 320 0 0 {name=RF9 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 290 0 0 {name=l31 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1100 350 0 0 {name=l32 sig_type=std_logic lab=g1}
@@ -64,30 +71,37 @@ C {sky130_fd_pr/res_high_po.sym} 1500 320 0 0 {name=RF10 W=0.35 L=250 model=res_
 C {lab_pin.sym} 1500 290 0 0 {name=l34 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1500 350 0 0 {name=l35 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1480 320 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 1560 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 480 0 0 {name=RF11 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 450 0 0 {name=l37 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 300 510 0 0 {name=l38 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 280 480 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 360 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 480 0 0 {name=RF12 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 450 0 0 {name=l40 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 700 510 0 0 {name=l41 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 680 480 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 760 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 480 0 0 {name=RF13 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 450 0 0 {name=l43 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 1100 510 0 0 {name=l44 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 1080 480 0 0 {name=l45 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 1160 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 480 0 0 {name=RF14 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 450 0 0 {name=l46 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 1500 510 0 0 {name=l47 sig_type=std_logic lab=g6}
 C {lab_pin.sym} 1480 480 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 1560 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 640 0 0 {name=RF15 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 610 0 0 {name=l49 sig_type=std_logic lab=g6}
 C {lab_pin.sym} 300 670 0 0 {name=l50 sig_type=std_logic lab=g7}
 C {lab_pin.sym} 280 640 0 0 {name=l51 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 360 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 640 0 0 {name=RF16 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 610 0 0 {name=l52 sig_type=std_logic lab=g7}
 C {lab_pin.sym} 700 670 0 0 {name=l53 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 680 640 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {Rf segment, 250 kOhm} 760 680 0 0 0.2 0.2 {}
 C {capa.sym} 1100 640 0 0 {name=Cw_sp value=30f}
 C {lab_pin.sym} 1100 610 0 0 {name=l55 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1100 670 0 0 {name=l56 sig_type=std_logic lab=vss}

@@ -105,7 +105,7 @@ one corner, for example `make sim BENCH=chop CORNER=ss_cold`.
 |---|---|
 | xschem/ | leaf cells and their symbols |
 | spice/ | the clock generator (kit standard cells) and the top level `espalto_core` |
-| benches/ | ngspice testbenches; `clockgen.sp` and `rrl_unit.sp` are block benches run outside CI |
+| benches/ | ngspice testbenches; `clockgen.sp` and `rrl_unit.sp` are block benches, run outside CI with `signoff sim benches/blocks.toml BENCH --corner CORNER` |
 | espalto/ | measurement code that the benches' post scripts run |
 | tests/ | pytest tests of the measurement code, inputs in tests/cases/ |
 | signoff/ | the locked limits, the sign-off configuration and the open items |
