@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import cumulative_trapezoid
 
 
 class MeasureError(Exception):
@@ -112,7 +113,7 @@ def period_window(time, fchop, periods, end):
 
 def integral_at(time, values, points):
     """Exact integral from time[0] of the piecewise-linear waveform, at each point."""
-    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    cumulative = cumulative_trapezoid(values, time, initial=0.0)
     points = np.asarray(points, dtype=float)
     index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
     inside = np.interp(points, time, values)
