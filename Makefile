@@ -26,9 +26,9 @@ test:
 
 # Run every bench of the whole circuit at typical and print its figures
 typical: netlists
-	@for bench in gain chop noise bw stab wake supply; do \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	@status=0; for bench in gain chop noise bw stab wake supply; do \
+		signoff sim $(CONFIG) $$bench --corner tt || status=1; \
+	done; exit $$status
 
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -34,7 +34,7 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - serious
      - CH1 pairs nfet_03v3_nvt (W/L 6/0.5) with pfet_01v8 (6/0.15).
      - noise bench prints ``ch1_ron_ohm``
-     - 399 Ohm at tt, noise 34.6 nV/rtHz at ss_hot, the worst corner
+     - 354 Ohm at ss_cold, 560 Ohm at ss_hot; noise 24.0 nV/rtHz at ss_cold and 34.6 at ss_hot
    * - R3
      - Floating Cint plates with an uncascoded buffer give a loop DC gain of about 6
        and no common-mode reference.
