@@ -28,33 +28,33 @@ stage's offset current at the fold nodes with a correction transconductor (Gm3).
 
 Every figure below is from the schematic: xschem leaf cells with junction areas and estimated wire
 loads, simulated in ngspice by `signoff`. None is from an extracted layout or the model yet. The
-run is `signoff run signoff/espalto.toml` recorded in [runs/signoff.md](runs/signoff.md), whose
+run is `signoff run signoff/espalto.toml` on commit ff2f160, recorded in [runs/signoff.md](runs/signoff.md), whose
 table gives every corner and sample. The worst value over the corners and samples that the row
 names is shown.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 dB | 39.991 dB | tt | met, schematic |
-| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 dB | 39.706 dB | ss_cold | met, schematic |
-| Input offset without trim, every mismatch sample | at least -30, at most 30 uV | 7.7735 uV | ss_cold sample 8 | met, schematic |
-| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 dB | -3.4101 dB | ff_hot sample 5 | missed, schematic |
-| Output ripple reduction, stretch goal | at least 30 dB | -3.4101 dB | ff_hot sample 5 | missed (stretch), schematic |
-| Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 nV/rtHz | 34.553 nV/rtHz | ss_hot | met, schematic |
-| Closed-loop -3 dB bandwidth | at least 20 kHz | 45.46 kHz | ss_hot | met, schematic |
-| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 us | 27.568 us | ss_hot | met, schematic |
-| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 us | 30.076 us | ss_hot | met (stretch), schematic |
-| Active supply current | at most 240 uA | 195.19 uA | tt | met, schematic |
-| Power-down supply current | at most 500 nA | 97.158 nA | ff_hot | met, schematic |
-| Phase margin of the differential feedback loop | at least 45 deg | 102.68 deg | ss_cold | met, schematic |
-| Phase margin of the common-mode feedback loop | at least 45 deg | 61.638 deg | tt | met, schematic |
-| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 deg | 81.624 deg | ff_hot | met, schematic |
-| Start-up from the supply ramp to 0.1% of the final output | at most 1000 us | 51.486 us | ss_hot | met, schematic |
-| Model against transistors, wake-up time | at most 15 % | not measured |  | not built yet |
-| Sequencer bench failures | at most 0  | not measured |  | not built yet |
-| Sequencer outputs unknown after reset | at most 0  | not measured |  | not built yet |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | not measured |  | not built yet |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | not measured |  | not built yet |
-| Routing violations after detailed routing | at most 0  | not measured |  | not built yet |
+| Row | Limit | Worst figure | Where | Status | Source | Run |
+|---|---|---|---|---|---|---|
+| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 dB | 39.991 dB | tt | met | schematic | runs/signoff.md |
+| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 dB | 39.706 dB | ss_cold | met | schematic | runs/signoff.md |
+| Input offset without trim, every mismatch sample | at least -30, at most 30 uV | 7.7735 uV | ss_cold sample 8 | met | schematic | runs/signoff.md |
+| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 dB | -3.4101 dB | ff_hot sample 5 | missed | schematic | runs/signoff.md |
+| Output ripple reduction, stretch goal | at least 30 dB | -3.4101 dB | ff_hot sample 5 | missed (stretch) | schematic | runs/signoff.md |
+| Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 nV/rtHz | 34.553 nV/rtHz | ss_hot | met | schematic | runs/signoff.md |
+| Closed-loop -3 dB bandwidth | at least 20 kHz | 45.46 kHz | ss_hot | met | schematic | runs/signoff.md |
+| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 us | 27.568 us | ss_hot | met | schematic | runs/signoff.md |
+| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 us | 30.076 us | ss_hot | met (stretch) | schematic | runs/signoff.md |
+| Active supply current | at most 240 uA | 195.19 uA | tt | met | schematic | runs/signoff.md |
+| Power-down supply current | at most 500 nA | 97.158 nA | ff_hot | met | schematic | runs/signoff.md |
+| Phase margin of the differential feedback loop | at least 45 deg | 102.68 deg | ss_cold | met | schematic | runs/signoff.md |
+| Phase margin of the common-mode feedback loop | at least 45 deg | 61.638 deg | tt | met | schematic | runs/signoff.md |
+| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 deg | 81.624 deg | ff_hot | met | schematic | runs/signoff.md |
+| Start-up from the supply ramp to 0.1% of the final output | at most 1000 us | 51.486 us | ss_hot | met | schematic | runs/signoff.md |
+| Model against transistors, wake-up time | at most 15 % | not measured |  | not built yet | none | no bench yet |
+| Sequencer bench failures | at most 0  | not measured |  | not built yet | none | no bench yet |
+| Sequencer outputs unknown after reset | at most 0  | not measured |  | not built yet | none | no bench yet |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | not measured |  | not built yet | none | no bench yet |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | not measured |  | not built yet | none | no bench yet |
+| Routing violations after detailed routing | at most 0  | not measured |  | not built yet | none | no bench yet |
 
 Noise is an estimate: a `.noise` run with the choppers held, folded at the odd harmonics of
 200 kHz (ngspice has no periodic noise analysis, and its devices are silent in a transient).
