@@ -71,7 +71,8 @@ The first clock generator set a 15 ns non-overlap with 44 delay cells. Those 350
 transistors, and the small steps on their slow internal edges, made 20 us of the whole
 circuit cost 104 CPU seconds. The chain is now 6 cells and 2 inverters (about 2 ns),
 which also keeps o1 and the current-buffer outputs from slewing while both chopper
-phases are open. 300 us of the chop bench now takes about 45 CPU seconds.
+phases are open. 300 us of the chop bench now takes about 45 CPU seconds with trapezoidal steps and
+81 with Gear integration.
 
 Leaky kit cells and native switches
 -----------------------------------

@@ -118,7 +118,7 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - minor
      - o1 and m are pulled to vss in power-down.
      - supply bench prints ``bridge_pd_ua``, ``outp_pd_v``, ``outn_pd_v``
-     - bridge 360.0 uA (its own 10 kOhm arms), outputs 0.872 V at tt
+     - bridge 360.0 uA (its own 10 kOhm arms), outputs 0.874 V at tt
    * - R15
      - Logic current in power-down is neither budgeted nor measured.
      - minor
