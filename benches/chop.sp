@@ -25,7 +25,6 @@ wrdata chop.txt vout vint
 
 * report the output common mode, so a sample stuck at a rail is seen
 let vcm = (v(outp) + v(outn)) / 2
-meas tran output_cm avg vcm from=260u to=300u
-echo "output_cm_v = $&output_cm" 
+meas tran output_cm_v avg vcm from=260u to=300u
 .endc
 .end

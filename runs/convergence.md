@@ -1,6 +1,6 @@
 # Simulator tolerance check at tt
 
-Run on 2026-12-23 on the schematic of the first release. The chop bench (8 mismatch samples) and
+Run on 2026-12-23 at commit 6cf70fd, on the schematic. The chop bench (8 mismatch samples) and
 the wake bench ran at tt twice: with the sign-off options (`method=gear`, ngspice's default
 reltol of 1e-3) and with reltol halved (`method=gear reltol=5e-4`, a copy of
 `signoff/espalto.toml` with only that line changed). The plan asks that halving reltol move the

@@ -1,6 +1,6 @@
 # CPU time of each bench at tt
 
-Measured on 2026-12-23 with `/usr/bin/time` around `signoff sim signoff/espalto.toml BENCH --corner tt`,
+Measured on 2026-12-23 at commit 6cf70fd with `/usr/bin/time` around `signoff sim signoff/espalto.toml BENCH --corner tt`,
 on the schematic of the first release, with the sign-off options (`method=gear`). User time
 includes about 1 s of signoff's own start-up. The chop bench runs its 8 mismatch samples at
 tt, so its figure is the total divided by 8. The plan's budget for one run is given beside it.
@@ -16,4 +16,5 @@ tt, so its figure is the total divided by 8. The plan's budget for one run is gi
 | supply | transient, 300 us | 51 s | 60 s |
 
 A whole `signoff run signoff/espalto.toml` runs 32 chop samples, 4 corners of every other bench
-and the lock check. On the 8-core build machine its spec check took 486 s of wall time.
+and the lock check. On the 8-core build machine its spec check took 486 s of wall time at that commit, and the whole
+`.ci/run` took 11 minutes at commit 0184d41.
