@@ -44,7 +44,7 @@ C {lab_pin.sym} 1080 0 0 0 {name=l10 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 1120 30 0 0 {name=l11 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1120 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {opens the PMOS reference in power-down} 1160 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP1 W=8 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP1 W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -53,7 +53,7 @@ C {lab_pin.sym} 1520 30 0 0 {name=l13 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1520 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {PMOS unit, W/L 8/1 at 5 uA, Vdsat about 0.2 V} 1560 40 0 0 0.2 0.2 {}
+T {PMOS unit, W/L 4/2 at 5 uA, Vdsat about 0.25 V, so the fold sources have a low gm} 1560 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 160 0 0 {name=MU1 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -64,7 +64,7 @@ C {lab_pin.sym} 280 160 0 0 {name=l18 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 320 130 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 160 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {holds vbp at vdd in power-down} 360 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 160 0 0 {name=MP2 W=8 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 700 160 0 0 {name=MP2 W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1480 160 0 0 {name=l30 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1520 190 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 160 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {holds vbn at vss in power-down} 1560 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 320 0 0 {name=MP3 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 320 0 0 {name=MP3 W=2 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -103,7 +103,7 @@ C {lab_pin.sym} 1080 320 0 0 {name=l38 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1120 290 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 320 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {1:1 copy of the reference-side current} 1160 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 320 0 0 {name=MND W=2 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 320 0 0 {name=MND W=4 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1520 290 0 0 {name=l41 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1480 320 0 0 {name=l42 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1520 350 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 320 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {mirror diode at 5 uA, the input-stage sinks are twice this device} 1560 360 0 0 0.2 0.2 {}
+T {mirror diode at 5 uA, the input-stage sinks are twice this device, L 4 um like them} 1560 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=MZ W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -133,7 +133,7 @@ C {lab_pin.sym} 1080 320 0 0 {name=l42 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1120 350 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 320 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {tail 70 uA, 14 units} 1160 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 320 0 0 {name=MF1 W=80 L=1 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 320 0 0 {name=MF1 W=48 L=2 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -142,8 +142,8 @@ C {lab_pin.sym} 1520 350 0 0 {name=l45 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1480 320 0 0 {name=l46 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1520 290 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 320 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {fold source 50 uA, 10 units, leaves about 9 uA for the cascode branch} 1560 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 480 0 0 {name=MF2 W=80 L=1 nf=8 mult=1
+T {fold source 54 uA, 12 units of 4/2 for a low gm, feeds the pair, 7 uA of Gm3 and about 10 uA of branch} 1560 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 480 0 0 {name=MF2 W=48 L=2 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -152,7 +152,7 @@ C {lab_pin.sym} 320 510 0 0 {name=l49 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 280 480 0 0 {name=l50 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 450 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 480 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {fold source 50 uA} 360 520 0 0 0.2 0.2 {}
+T {fold source 54 uA} 360 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 480 0 0 {name=MK1 W=16 L=0.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -193,7 +193,7 @@ C {lab_pin.sym} 280 640 0 0 {name=l66 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 320 670 0 0 {name=l67 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 320 640 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {NMOS cascode} 360 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 640 0 0 {name=MS1 W=0.8 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 640 0 0 {name=MS1 W=1.6 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -202,8 +202,8 @@ C {lab_pin.sym} 720 610 0 0 {name=l69 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 680 640 0 0 {name=l70 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 720 670 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 640 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {fixed sink 2 uA, the CMFB sinks carry the rest of the 9 uA branch} 760 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=MS2 W=0.8 L=1 nf=1 mult=1
+T {fixed sink 1.4 uA, L 4 um against flicker noise at 200 kHz, the CMFB sinks carry the rest of the branch} 760 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=MS2 W=1.6 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -212,8 +212,8 @@ C {lab_pin.sym} 1120 610 0 0 {name=l73 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 1080 640 0 0 {name=l74 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1120 670 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 640 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {fixed sink 2 uA} 1160 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 640 0 0 {name=MR1 W=4 L=1 nf=1 mult=1
+T {fixed sink 1.4 uA} 1160 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 640 0 0 {name=MR1 W=8 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -222,8 +222,8 @@ C {lab_pin.sym} 1520 610 0 0 {name=l77 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 1480 640 0 0 {name=l78 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1520 670 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 640 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {CMFB sink, twice the CMFB mirror diode, 0 to 20 uA covers the mismatch of the fold and tail mirrors} 1560 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MR2 W=4 L=1 nf=1 mult=1
+T {CMFB sink, twice the CMFB mirror diode, 0 to 20 uA covers the mirror mismatch, L 4 um cuts its flicker noise 16 times} 1560 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MR2 W=8 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

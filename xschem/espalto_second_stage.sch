@@ -32,7 +32,7 @@ C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 720 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {matched half} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M3 W=48 L=1 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M3 W=24 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -41,8 +41,8 @@ C {lab_pin.sym} 1120 30 0 0 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1080 0 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1120 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {load 30 uA, 6 units} 1160 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M4 W=48 L=1 nf=4 mult=1
+T {load 30 uA, 6 units of 4/2} 1160 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M4 W=24 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
