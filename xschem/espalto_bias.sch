@@ -104,7 +104,7 @@ C {lab_pin.sym} 280 320 0 0 {name=l34 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 290 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 320 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {2.5 uA for the NMOS cascode bias} 360 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=MN3 W=0.5 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=MN3 W=0.5 L=5.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -113,7 +113,7 @@ C {lab_pin.sym} 720 290 0 0 {name=l37 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 680 320 0 0 {name=l38 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 720 350 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 320 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {W/L 1/8 of the unit at half its current, about 0.3 V above a unit sink Vgs} 760 360 0 0 0.2 0.2 {}
+T {W/L 1/11 of the unit at half its current, about 0.4 V above a unit sink Vgs, so the long sinks stay saturated} 760 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 320 0 0 {name=MD3 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
