@@ -230,6 +230,30 @@ def settling_time(time, values, fchop, start, final, tol, stop=None, points_per_
     return max(crossing - start, 0.0)
 
 
+def step_overshoot(time, values, fchop, start, initial, final, floor=0.0, points_per_period=256):
+    """Overshoot of the one-period sliding average past final after start, in percent of the step.
+
+    The step is final - initial, never taken as smaller than floor, and only an excursion
+    beyond final in the direction of the step counts.
+    """
+    if not all(math.isfinite(x) for x in (start, initial, final, floor)):
+        raise MeasureError("start, initial, final and floor must be finite")
+    if not np.isfinite(values).all():
+        raise MeasureError("waveform holds a value that is not finite")
+    step = final - initial
+    scale = max(abs(step), floor)
+    if scale == 0:
+        raise MeasureError("the step is zero, so its overshoot is undefined")
+    if start < time[0] or start >= time[-1]:
+        raise MeasureError(f"start {start:.6g} s lies outside the run ({time[0]:.6g} s to {time[-1]:.6g} s)")
+
+    # average out the chopper ripple, then take the peak past final
+    centres, averages = sliding_average(time, values, fchop, start, time[-1], points_per_period)
+    direction = 1.0 if step >= 0 else -1.0
+    excess = np.max(direction * (averages - final))
+    return 100.0 * max(excess, 0.0) / scale
+
+
 # Integrator capacitor droop
 
 def value_at(time, values, t):

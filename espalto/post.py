@@ -55,8 +55,12 @@ def chop_figures(args):
     settle = measure.settling_time(time, vint, args.fchop, args.t_on, final, 0.02,
                                    step=final - initial, floor=1e-3)
 
+    # overshoot of the same step, the ripple loop's margin
+    overshoot = measure.step_overshoot(time, vint, args.fchop, args.t_on, initial, final, floor=1e-3)
+
     return [("offset_uv", offset * 1e6), ("ripple_off_mv", off * 1e3), ("ripple_on_mv", on * 1e3),
-            ("ripple_reduction_db", reduction), ("rrl_settle_us", settle * 1e6)]
+            ("ripple_reduction_db", reduction), ("rrl_settle_us", settle * 1e6),
+            ("rrl_overshoot_pct", overshoot)]
 
 
 def wake_figures(args):

@@ -185,6 +185,82 @@ def test_settling_stops_before_power_down():
         measure.settling_time(time, values, FCHOP, 0.0, before, 1e-3)
 
 
+# Overshoot after a step
+
+def second_order_step(time, start, initial, final, zeta, f_natural):
+    """Underdamped second-order step from initial to final at start."""
+    omega = 2 * math.pi * f_natural
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    elapsed = np.clip(time - start, 0, None)
+    envelope = np.exp(-zeta * omega * elapsed)
+    shape = 1 - envelope * (np.cos(damped * elapsed) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * elapsed))
+    return initial + (final - initial) * shape
+
+
+@pytest.mark.parametrize("initial, final", [(0.0, 40e-3), (30e-3, -10e-3)])
+@pytest.mark.parametrize("zeta", [0.5, 0.7])
+def test_overshoot_second_order(initial, final, zeta):
+    start = 20e-6
+    time = uneven_time(400e-6, [start])
+    values = second_order_step(time, start, initial, final, zeta, 5e3) + triangle(time, 2e-3)
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    result = measure.step_overshoot(time, values, FCHOP, start, initial, final)
+    print(f"zeta {zeta}, step {initial * 1e3:+.0f} to {final * 1e3:+.0f} mV: {result:.3f} %, expected {expected:.3f} %")
+
+    # The one-period average rounds the peak of a 5 kHz ring by about 0.3% of its height.
+    assert result == pytest.approx(expected, rel=0.01)
+
+
+def test_overshoot_of_first_order_step_is_zero():
+    start = 20e-6
+    time = uneven_time(300e-6, [start])
+    elapsed = np.clip(time - start, 0, None)
+    values = -25e-3 * -np.expm1(-elapsed / 20e-6) + triangle(time, 2e-3)
+    assert measure.step_overshoot(time, values, FCHOP, start, 0.0, -25e-3) == pytest.approx(0.0, abs=0.01)
+
+
+def test_overshoot_against_the_step_does_not_count():
+    start = 20e-6
+    time = uneven_time(300e-6, [start])
+    elapsed = np.clip(time - start, 0, None)
+
+    # A step down that rings below its final value overshoots.
+    values = second_order_step(time, start, 10e-3, 0.0, 0.5, 5e3)
+    down = measure.step_overshoot(time, values, FCHOP, start, 10e-3, 0.0)
+    assert down == pytest.approx(16.3, abs=0.3)
+
+    # A step up that first dips by 5 mV and then rises smoothly has no overshoot.
+    dip = 5e-3 * (elapsed / 5e-6) * np.exp(1 - elapsed / 5e-6)
+    values = 20e-3 * -np.expm1(-elapsed / 20e-6) - dip
+    up = measure.step_overshoot(time, values, FCHOP, start, 0.0, 20e-3)
+    print(f"down {down:.3f} %, up after a dip {up:.3f} %")
+    assert up == pytest.approx(0.0, abs=1e-9)
+
+
+def test_overshoot_floor_on_small_steps():
+    start = 20e-6
+    time = uneven_time(300e-6, [start])
+    values = second_order_step(time, start, 0.0, 0.5e-3, 0.5, 5e3)
+    result = measure.step_overshoot(time, values, FCHOP, start, 0.0, 0.5e-3, floor=1e-3)
+    assert result == pytest.approx(16.3 / 2, abs=0.2)
+
+
+def test_overshoot_garbled_input():
+    start = 20e-6
+    time = uneven_time(100e-6, [start])
+    values = second_order_step(time, start, 0.0, 1e-3, 0.5, 5e3)
+    with pytest.raises(MeasureError, match="step is zero"):
+        measure.step_overshoot(time, values, FCHOP, start, 1e-3, 1e-3)
+    broken = values.copy()
+    broken[len(broken) // 2] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.step_overshoot(time, broken, FCHOP, start, 0.0, 1e-3)
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.step_overshoot(time, values, FCHOP, 150e-6, 0.0, 1e-3)
+    with pytest.raises(MeasureError, match="less than one period"):
+        measure.step_overshoot(time, values, FCHOP, time[-1] - PERIOD / 4, 0.0, 1e-3)
+
+
 # Gain and droop
 
 @pytest.mark.parametrize("gain", [100.0, 97.5, -101.0])

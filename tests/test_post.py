@@ -48,7 +48,8 @@ def test_gain(run_folder, capsys):
 def test_chop(run_folder, capsys):
     code, figures, _ = run(CHOP, capsys)
     assert code == 0
-    assert list(figures) == ["offset_uv", "ripple_off_mv", "ripple_on_mv", "ripple_reduction_db", "rrl_settle_us"]
+    assert list(figures) == ["offset_uv", "ripple_off_mv", "ripple_on_mv", "ripple_reduction_db", "rrl_settle_us",
+                             "rrl_overshoot_pct"]
     assert figures["offset_uv"] == pytest.approx(12.0, abs=0.01)
 
     # 30 mV triangle before t_on, 3 mV sine after it
@@ -58,6 +59,9 @@ def test_chop(run_folder, capsys):
 
     # tau 2 us to 2%, centred one-period average
     assert figures["rrl_settle_us"] == pytest.approx(8.320, abs=0.01)
+
+    # a first-order rise has no overshoot
+    assert figures["rrl_overshoot_pct"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_wake(run_folder, capsys):
