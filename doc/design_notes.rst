@@ -111,3 +111,202 @@ Start-up of the clock gate
 The kit's latches start from an operating point in which their state is arbitrary, so
 the first two chopper periods can hold a glitch and cint_on can toggle once. Every
 measurement window starts at least 60 us later.
+
+Ripple-loop range and floor
+---------------------------
+This section covers the second release's ripple loop: how far Gm3 can correct, what sets
+the ripple that is left with the loop on, and what was changed for each.
+
+Range
+~~~~~
+An offset Vos of the input pair moves each pair drain current by gm1 Vos / 2, so Gm3 must
+steer that current a side. Each side of Gm3 has its own 7 uA sink, and the two sources
+are joined by 2 x 22 kOhm, so a differential gate voltage Vd steers
+
+    i = (Vd - dVgs) / (2 R),  with I(foldp) - I(foldn) = 2 i
+
+and full steering is reached at i = 7 uA. gm1 from the operating point of the noise bench
+(``signoff sim signoff/espalto.toml noise --schematic`` on commit 6fc5376) is 0.78 mS at
+tt, 0.88 mS at ss_cold, 0.68 mS at ss_hot and 0.69 mS at ff_hot, so 10 mV takes 3.4 to
+4.4 uA a side, 63% of the sinks at ss_cold. The sinks were sized for the hand estimate of
+1.16 mS at ss_cold (5.8 uA, 83%). Gm3 is W/L 16/1 LVT, near weak inversion at 7 uA, so
+its gate-source voltage leaves the sink 0.21 V at ss_cold with no correction.
+
+The range is checked by ``benches/ripple_range.sp``, which draws gm1 Vos / 2 from foldp
+into foldn, in ``signoff/ripple_range.toml``. ``signoff run signoff/ripple_range.toml`` on
+commit 0edaabe gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current a side
+     - Ripple, loop off
+     - Ripple, loop on
+     - Reduction
+     - Offset left
+     - Integrator outputs
+   * - tt
+     - 3.9 uA
+     - 363 mV
+     - 12 to 13 uV
+     - 88.7 dB
+     - under 0.06 uV
+     - 0.918 and 0.642 V
+   * - ss_cold
+     - 4.4 uA
+     - 431 mV
+     - 10 uV
+     - 92.4 dB
+     - under 0.06 uV
+     - 0.858 and 0.621 V
+   * - ss_hot
+     - 3.4 uA
+     - 289 mV
+     - 74 uV
+     - 71.8 dB
+     - under 0.73 uV
+     - 0.816 and 0.570 V
+   * - ff_hot
+     - 3.4 uA
+     - 365 mV
+     - 27 uV
+     - 82.5 dB
+     - under 0.13 uV
+     - 0.988 and 0.746 V
+
+The two signs give the same figures within 1 dB. The integrator outputs need 0.24 to 0.28 V
+between them, and the lower one stays at 0.57 V or more.
+
+Floor
+~~~~~
+The integrator forces its net input current to zero. A DC error current Ie at its input is
+therefore balanced by the demodulated current of Cs, which needs an output triangle of
+
+    Vpp = Ie / (2 f Cs)
+
+whatever Gm3, Cint or the loop speed. Its 200 kHz component is 8 / pi^2 x Vpp / 2, 1.01
+uV per pA at Cs = 1 pF. The loop can only move the output along the triangle that a DC
+current at the fold nodes makes, so the ripple that is left splits into a part along that
+triangle (in phase), set by Ie, and a part in quadrature, which the loop does not see.
+
+The experiments below were run by hand on copies of the chop deck of tt samples 2 and 5
+from ``signoff sim signoff/espalto.toml chop --corner tt`` on commit 3a438dc, in the run's
+own folder settings, so each copy keeps its sample's mismatch. Sample 2 has 49 uV of
+loop-on ripple (48.4 uV in phase, 9.3 uV in quadrature) and 3.47 mV between sum_p and
+sum_n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change in the copy
+     - In phase
+     - Quadrature
+     - Reading
+   * - 20 pA into sum_p
+     - -71.1 uV (-22.7)
+     - -9.6 uV
+     - a known Ie moves the in-phase part by 1.1 uV per pA, as the equation gives
+   * - CH3 phases delayed by 1, 20 and 100 ns
+     - -60, -44 and -56 uV
+     - -4.1, -3.7 and -3.7 uV
+     - no trend with the skew, so a duty error times the buffer mismatch (2 eps dI) is
+       not the source
+   * - 2 mV and 10 mV on the reference of the sum_n amplifier
+     - -73.6 and -174.7 uV
+     - -10.6 and -16.2 uV
+     - the in-phase part follows the voltage between the summing nodes, 12.6 uV per mV
+   * - 10 fF more on each buffer output (with the 10 mV)
+     - -300.3 uV
+     - -23.8 uV
+     - 9.3 uV per mV more for 10 fF, as 4 f C dV gives
+   * - 100 kOhm and 10 pF before each Gm3 gate
+     - -46.8 uV
+     - -5.6 uV
+     - a low-pass before Gm3 does not move the in-phase part
+   * - Gm3 replaced by ideal DC currents equal to its settled currents
+     - -46.6 uV
+     - -8.4 uV
+     - the ripple is the same without Gm3's own dynamics (sample 5: 21.6 against 22.5 uV)
+
+Each buffer output node is moved by CH3 between sum_p and sum_n at every edge, so its
+capacitance carries charge from one summing node to the other. With both nodes, twice a
+period, the error current is
+
+    Ie = 4 f Ceff dV
+
+where dV is the offset difference of the two integrator amplifiers. 12.6 uV per mV is 11.1
+pA per mV, so Ceff is 13.5 fF a node: the node's own junctions, overlaps and switch
+channels (about 4.6 fF) and Cs divided by the gain of the buffer cascode (about 9 fF,
+from a run with Cs at 2 pF). Sample 2 has 44 of its 48 uV from this term. Leakage and
+CH3 charge injection were not isolated by experiments of their own. Together with every
+other DC error they leave 4.6 uV in sample 2 and 11 uV in sample 5 of attempt 5.
+
+The quadrature part comes from the integrator amplifiers' reference gates. With Gm3
+replaced by ideal currents, holding CH3 still took sample 5's quadrature from -18.1 to
+-6.1 uV, driving CH3 from ideal copies of the phases changed nothing, and feeding the
+reference gates from ideal copies of sp and sn took it to +2.1 uV. Every CH3 edge kicks the
+summing nodes and the amplifiers' tails, and the reference gates carried the kicks to sp
+and sn, the amplifier's own input. A series resistor from sp to a filtered reference
+cannot be used, because its current noise goes straight into sp (0.9 MOhm added 2.95
+nV/rtHz a side at ss_hot).
+
+Changes
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Change
+     - Effect
+   * - Gm3 steered at most 2.5 uA, about 3 mV
+     - Gm3 W/L 16/1 with 7 uA sinks of W/L 12/8, Cint 15 pF then 30 pF
+     - 10 mV corrected at every corner in both signs, 63% of the sinks at ss_cold
+   * - Cs divided by the buffer gain in Ceff
+     - self-cascoded buffer, W/L 4/0.5 on 1/2
+     - Ceff from 13.5 to 7.6 fF with the smallest CH3 switches (sample 5 of attempt 5:
+       7.1 uV per mV)
+   * - switch channels and junctions in Ceff
+     - CH3 switches at the smallest size, 0.42 um
+     - 14% of Ceff in the first release's circuit
+   * - dV itself
+     - integrator inputs and mirrors at four times the area; the reference devices stay at
+       16/4, since a larger gate on sp raised the noise density at high frequency until
+       the fold of the noise bench did not converge
+     - about 0.7 times the spread of dV, by hand estimate
+   * - Ie / Cs for every DC error
+     - Cs of 2 pF, Cint of 30 pF to keep the loop crossover at 11.8 kHz
+     - half the in-phase floor for the same Ie
+   * - kicks to sp and sn through the reference gates
+     - the amplifiers and the common-mode pair referred to vref, a 2 x 1.8 MOhm divider
+       with 5 pF, opened in power-down
+     - with the larger Cs, a floor of 1.7 to 21.6 uV at tt (quadrature 0.7 to 12.3 uV)
+       against 13.7 to 36.9 uV in attempt 5, but still up to 50 uV in quadrature at
+       ff_hot (runs/ripple_attempts.md, attempt 6)
+
+The noise of the ripple loop at 200 kHz is led by the Gm3 sinks, 2.0 nV/rtHz each at the
+input at ss_hot (``signoff sim signoff/espalto.toml noise --corner ss_hot --schematic`` on
+commit bcedad6, read with a device listing of .noise at 200 kHz). At 7 uA their thermal
+noise alone is about 1.3 nV/rtHz each, set by the gate overdrive of the vbn mirror, so a
+longer channel (W/L 6.6/4 gave 2.4 nV/rtHz, 12/8 gives 2.0) cannot take the pair of them
+under 2 nV/rtHz. The first release's 2.2 uA sinks gave 2.25 nV/rtHz each, and the noise
+row reads 32.94 nV/rtHz against 33.05 before the change.
+
+Gm3 sinks at 12 uA
+~~~~~~~~~~~~~~~~~~
+The first 7 uA sinks were drawn at W/L 11.2/4, 1.4 times the 2/1 unit, and gave 11.9 uA
+each in the block bench at tt. A long channel beside the unit's 1 um does not keep the
+ratio, so the sinks were scaled on the measured current, to W/L 12/8 for 7.0 uA at tt.
+
+Overshoot figure and the clock generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The chop bench prints rrl_overshoot_pct, the peak of the integrator output's one-period
+average past its final value after rrl_en rises, in percent of the step, never taken as
+smaller than 1 mV. In attempt 5 it read 0 to 1.5% in 29 of 31 samples. tt samples 5 and 7
+read 37.8% and 10.6%, and ss_cold sample 7 gave no figure at all. In tt sample 5, rerun
+with cint_on saved, cint_on dropped for one period (137.5 to 140 us), which isolates Cint.
+The other two show the same jump of the integrator output (at 155 us and 295 us), so
+those readings come from the clock generator, not from the loop's margin. In attempt 6
+(commit bcedad6) no sample met such a glitch, and the figure read under 0.02% in all 32
+samples.

@@ -11,6 +11,8 @@ below was run with `signoff sim signoff/espalto.toml chop --corner CORNER` (8 sa
 | 2 | Two single-ended integrating amplifiers referred to sp and sn, an output common-mode loop on the buffer sources, 0.6 uA buffers (commit 6cf70fd) | whole sign-off | 26 of 32 samples met; worst -3.4 dB at ff_hot sample 3. Sample 3 turned out to have its outputs stuck at vss, because the CMFB sinks ran out of range (see the design notes) |
 | 3 | As 2, with 16/4 integrator input pairs and smaller buffer devices | chop at tt | sample 3 -1.4 dB, the others 22 to 60 dB |
 | 4 | As 3, with the CMFB sink range doubled and 0.3 uA buffers from W/L 2/16 sinks and 32/4 sources (commit ff2f160) | whole sign-off, `runs/signoff.md` | 30 of 32 samples met, 25 to 75 dB; sample 5 gave -3.4 dB at ff_hot and 13.5 dB at ss_cold |
+| 5 | Gm3 of W/L 16/1 with 7 uA sinks (W/L 12/8) and 22 kOhm a side, Cint 15 pF; against the floor, self-cascoded buffers (W/L 4/0.5 on 1/2), the smallest CH3 switches and integrator inputs and mirrors of four times the area (commit 0edaabe, on the fold sources of 6fc5376) | `signoff sim signoff/espalto.toml chop --corner tt` and `--corner ss_cold,ss_hot,ff_hot`, 8 samples each, seed 1 | 31 of 32 samples gave 38.0 to 85.7 dB; ss_cold sample 7 gave no figure, because cint_on dropped for one period at 295 us and the integrator had not settled again by the end of the run. The loop-on floor is 2 to 52 uV, close to attempt 4's. The extra devices changed the mismatch draw, and no sample of the new draw has the near-zero offset of the old sample 5 (the least loop-off ripple is 2.7 mV), so the row is met by the draw, not by a lower floor |
+| 6 | As 5, with Cs of 2 pF, Cint of 30 pF, and the integrator amplifiers and their common-mode pair referred to vref, a 2 x 1.8 MOhm divider with 5 pF opened in power-down, in place of sp and sn (commit bcedad6) | `signoff sim signoff/espalto.toml chop --corner tt,ss_cold,ss_hot,ff_hot -j 3`, 8 samples each, seed 1 | all 32 samples met, 46.5 to 90.7 dB, worst ff_hot sample 5. The loop-on floor is 1.7 to 21.6 uV at tt, 4.4 to 16.3 uV at ss_cold, 1.9 to 19.7 uV at ss_hot and 5.5 to 51.2 uV at ff_hot, about half of attempt 5's. The new devices changed the draw again, and its least loop-off ripple is 2.7 mV, so the floor is still above the 3 uV that a sample like the old sample 5 needs |
 
 The offset row improved with each attempt, from -29.3 to 14.5 uV in attempt 2 to -6.9 to 7.8 uV
 in attempt 4, because the integrator ripple that Gm3 and CH2 turn into offset fell with the buffer
@@ -31,3 +33,23 @@ of ripple, so the floor comes from mismatch, not from the main amplifier's switc
 For sample 5 at ff_hot to meet 20 dB, the loop-on floor would have to fall below 3.2 uV, about 15
 times lower than now. Doubling Cs while halving gm3, or doubling Cint, would halve the floor each
 time. The row stays open in `signoff/pending` with its best figure.
+
+## Analysis of attempts 5 and 6
+
+The buffer-mismatch explanation above was tested and does not hold. Experiments on copies of
+the chop deck of tt samples 2 and 5 (commit 3a438dc) showed that the ripple left with the loop
+on has a part along the loop-off triangle, which the loop sets through the DC error current at
+the integrators, and a part in quadrature, which the loop cannot see. The in-phase part
+follows the offset difference of the two integrator amplifiers, which CH3 switches through the
+capacitance of the buffer outputs (Ie = 4 f Ceff dV, Ceff 13.5 fF a node). Skewing CH3 by up to
+100 ns did not move it. The quadrature part came from CH3's edges reaching sp and sn through the
+amplifiers' reference gates. The equations, the experiments and their figures are in
+`doc/design_notes.rst`, section "Ripple-loop range and floor".
+
+Attempt 5 cut Ceff to 7.6 fF, and attempt 6 doubled Cs and moved the reference gates off sp and
+sn. The floor fell from 6 to 57 uV (attempt 4) to 1.7 to 51 uV (attempt 6). At tt, ss_cold and
+ss_hot the worst sample has 16 to 22 uV, split between the two parts. At ff_hot the
+quadrature part is still up to 50 uV (sample 7), and its path at 85 C was not found. The row is
+met on all 32 samples of attempt 6, but only because the changed draw has no sample with a
+near-zero offset. A sample like the first release's sample 5 (32 uV of loop-off ripple at
+ff_hot) would still read under 20 dB. No third attempt was run in the time given.
