@@ -134,7 +134,7 @@ its gate-source voltage leaves the sink 0.21 V at ss_cold with no correction.
 
 The range is checked by ``benches/ripple_range.sp``, which draws gm1 Vos / 2 from foldp
 into foldn, in ``signoff/ripple_range.toml``. ``signoff run signoff/ripple_range.toml`` on
-commit 0edaabe gave:
+commit bcedad6 gave:
 
 .. list-table::
    :header-rows: 1
@@ -149,33 +149,33 @@ commit 0edaabe gave:
    * - tt
      - 3.9 uA
      - 363 mV
-     - 12 to 13 uV
-     - 88.7 dB
-     - under 0.06 uV
+     - 8.1 uV
+     - 93.1 dB
+     - under 0.01 uV
      - 0.918 and 0.642 V
    * - ss_cold
      - 4.4 uA
-     - 431 mV
-     - 10 uV
-     - 92.4 dB
-     - under 0.06 uV
+     - 430 mV
+     - 6.4 uV
+     - 96.5 dB
+     - under 0.01 uV
      - 0.858 and 0.621 V
    * - ss_hot
      - 3.4 uA
      - 289 mV
-     - 74 uV
-     - 71.8 dB
-     - under 0.73 uV
+     - 44 uV
+     - 76.4 dB
+     - under 0.65 uV
      - 0.816 and 0.570 V
    * - ff_hot
      - 3.4 uA
      - 365 mV
-     - 27 uV
-     - 82.5 dB
-     - under 0.13 uV
-     - 0.988 and 0.746 V
+     - 15 uV
+     - 87.5 dB
+     - under 0.11 uV
+     - 0.989 and 0.746 V
 
-The two signs give the same figures within 1 dB. The integrator outputs need 0.24 to 0.28 V
+The two signs give the same figures. The integrator outputs need 0.24 to 0.28 V
 between them, and the lower one stays at 0.57 V or more.
 
 Floor
