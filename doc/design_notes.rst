@@ -130,7 +130,7 @@ and full steering is reached at i = 7 uA. gm1 from the operating point of the no
 tt, 0.88 mS at ss_cold, 0.68 mS at ss_hot and 0.69 mS at ff_hot, so 10 mV takes 3.4 to
 4.4 uA a side, 63% of the sinks at ss_cold. The sinks were sized for the hand estimate of
 1.16 mS at ss_cold (5.8 uA, 83%). Gm3 is W/L 16/1 LVT, near weak inversion at 7 uA, so
-its gate-source voltage leaves the sink 0.21 V at ss_cold with no correction.
+its gate-source voltage leaves the sink about 0.2 V at ss_cold with no correction.
 
 The range is checked by ``benches/ripple_range.sp``, which draws gm1 Vos / 2 from foldp
 into foldn, in ``signoff/ripple_range.toml``. ``signoff run signoff/ripple_range.toml`` on
