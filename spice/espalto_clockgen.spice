@@ -3,8 +3,12 @@
 .subckt espalto_clockgen vdd vss clk pd chop_en rrl_en ph1 ph1_b ph2 ph2_b tick int_rst int_rst_b cint_on cint_on_b pd_b
 
 * buffer the bench clock
-* A unit clock buffer is enough because it only drives the two gate latches.
-xclkbuf clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_1
+* A clkdlybuf4s50 takes the slow clk edge because its slow inner node keeps ngspice's
+* steps short through every clk edge. Behind a clkbuf_1, one step of about 1.5 ns
+* across the edge flipped both gate latches early at the first clk fall after pd fell,
+* which gave runt pulses on clk_chop and tick. Its drive is enough for the two gates and
+* the latch inverter.
+xclkbuf clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * invert power-down
 * pd_b fans out to the latches, the flops and an analog port, so it gets drive 2.
@@ -13,14 +17,28 @@ xpdinv pd vss vss vdd vdd pd_b sky130_fd_sc_hd__inv_2
 * combine chopper enables
 xchopand chop_en pd_b vss vss vdd vdd chop_enable sky130_fd_sc_hd__and2_1
 
+* open the gate latches while clk is low
+* Each enable is held by a latch of four nand2 cells, transparent while clk is low, so a
+* stop or start only ever removes or adds a whole high phase. The kit's dlclkp is not used
+* because an enable that rises while clk is high leaves one of its nodes floating above
+* vdd, and ngspice then flips its latch at the next clk edge (doc/design_notes.rst).
+xclkinv clk_buf vss vss vdd vdd clk_low sky130_fd_sc_hd__inv_1
+
 * gate the chopper clock
-* dlclkp holds its enable while clk is high, so a stop or start only ever
-* removes or adds a whole high phase. The clock stops low, which holds ph1.
-xchopgate clk_buf chop_enable vss vss vdd vdd clk_chop sky130_fd_sc_hd__dlclkp_1
+* The clock stops low, which holds ph1.
+xchopset chop_enable clk_low vss vss vdd vdd chop_set_b sky130_fd_sc_hd__nand2_1
+xchopreset chop_set_b clk_low vss vss vdd vdd chop_reset_b sky130_fd_sc_hd__nand2_1
+xchopheld chop_set_b chop_held_b vss vss vdd vdd chop_held sky130_fd_sc_hd__nand2_1
+xchopheldb chop_reset_b chop_held vss vss vdd vdd chop_held_b sky130_fd_sc_hd__nand2_1
+xchopgate clk_buf chop_held vss vss vdd vdd clk_chop sky130_fd_sc_hd__and2_1
 
 * gate the tick clock on pd alone
-* Drive 2 because it feeds the tick port directly as well as both flops.
-xtickgate clk_buf pd_b vss vss vdd vdd tick sky130_fd_sc_hd__dlclkp_2
+* Drive 2 because the gate feeds the tick port directly as well as both flops.
+xtickset pd_b clk_low vss vss vdd vdd tick_set_b sky130_fd_sc_hd__nand2_1
+xtickreset tick_set_b clk_low vss vss vdd vdd tick_reset_b sky130_fd_sc_hd__nand2_1
+xtickheld tick_set_b tick_held_b vss vss vdd vdd tick_held sky130_fd_sc_hd__nand2_1
+xtickheldb tick_reset_b tick_held vss vss vdd vdd tick_held_b sky130_fd_sc_hd__nand2_1
+xtickgate clk_buf tick_held vss vss vdd vdd tick sky130_fd_sc_hd__and2_2
 
 * delay the chopper clock for the non-overlap
 * Six clkdlybuf4s50 cells give a gap of about 2 ns, several times the skew of the phase
@@ -61,5 +79,47 @@ xwake2 tick wake_first pd_b vss vss vdd vdd cint_on cint_on_b sky130_fd_sc_hd__d
 * int_rst = !(pd | chop_en & rrl_en) is one a21oi, so pd always wins.
 xrstgate chop_en rrl_en pd vss vss vdd vdd int_rst sky130_fd_sc_hd__a21oi_2
 xrstinv int_rst vss vss vdd vdd int_rst_b sky130_fd_sc_hd__inv_2
+
+* wire load estimates
+* The layout is not drawn yet. Nets between neighbouring cells get 5 fF, nets that cross
+* the block or fan out to several cells 10 to 15 fF, and ports that leave the block for
+* the analog cells 20 fF.
+Cw_clk clk vss 10f
+Cw_clk_buf clk_buf vss 10f
+Cw_pd pd vss 10f
+Cw_pd_b pd_b vss 20f
+Cw_chop_en chop_en vss 10f
+Cw_rrl_en rrl_en vss 10f
+Cw_clk_low clk_low vss 10f
+Cw_chop_enable chop_enable vss 5f
+Cw_chop_set_b chop_set_b vss 5f
+Cw_chop_reset_b chop_reset_b vss 5f
+Cw_chop_held chop_held vss 5f
+Cw_chop_held_b chop_held_b vss 5f
+Cw_tick_set_b tick_set_b vss 5f
+Cw_tick_reset_b tick_reset_b vss 5f
+Cw_tick_held tick_held vss 5f
+Cw_tick_held_b tick_held_b vss 5f
+Cw_clk_chop clk_chop vss 10f
+Cw_tick tick vss 20f
+Cw_delay1 delay1 vss 5f
+Cw_delay2 delay2 vss 5f
+Cw_delay3 delay3 vss 5f
+Cw_delay_mid_b delay_mid_b vss 5f
+Cw_delay4 delay4 vss 5f
+Cw_delay5 delay5 vss 5f
+Cw_delay6 delay6 vss 5f
+Cw_chop_delayed chop_delayed vss 10f
+Cw_straight straight vss 5f
+Cw_crossed_n crossed_n vss 5f
+Cw_ph1 ph1 vss 20f
+Cw_ph1_b ph1_b vss 20f
+Cw_ph2 ph2 vss 20f
+Cw_ph2_b ph2_b vss 20f
+Cw_wake_first wake_first vss 5f
+Cw_cint_on cint_on vss 20f
+Cw_cint_on_b cint_on_b vss 20f
+Cw_int_rst int_rst vss 20f
+Cw_int_rst_b int_rst_b vss 20f
 
 .ends espalto_clockgen

@@ -1,5 +1,7 @@
 * espalto_core
 
+.include $ROOT/spice/espalto_clockgen.spice
+
 .subckt espalto_core vdd vss inp inn outp outn ibias clk pd chop_en rrl_en atest_en atest tick
 
 * clock and modes
