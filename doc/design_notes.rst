@@ -91,20 +91,65 @@ at least 1 mV (20 nA of Gm3 current).
 
 Kit flops and clock gates in ngspice
 ------------------------------------
-With ngspice's default trapezoidal steps, the kit's dfrtp_1, dfrbp_2 and dlclkp cells
-toggled falsely in some mismatch samples at ss_cold: a flop with its D input held high
-changed state every half period, and cint_on with it, which isolated Cint at random. A
-run of the same cells with reltol 1e-5 showed no fault, so the fault is numerical. Gear
-integration (``method=gear`` in the sign-off configuration) removed it in the eight
-ss_cold samples of the chop bench, where every flop and gate then counted its edges
-right, at the cost of 40 to 80% more CPU time. The kit's cell netlists carry no
-junction areas, so their internal nodes have almost no capacitance, which is the likely
-reason. In the clock generator's own bench the opposite holds: with Gear its flops toggle
-after chop_en changes, and with trapezoidal steps of at most 5 ns and chgtol 1e-16 they
-do not, so that bench keeps those settings (``benches/blocks.toml``). Even then it shows
-a 1 ns glitch on the gated chopper clock at the first clk edge after pd falls. This
-stays open in ``signoff/pending`` until the cells are simulated from their extracted
-layout.
+With the kit's plain cell netlists and ngspice's default trapezoidal steps, the dfrtp_1,
+dfrbp_2 and dlclkp cells toggled falsely in some mismatch samples at ss_cold: a flop with
+its D input held high changed state every half period, and cint_on with it, which
+isolated Cint at random. Gear integration removed it in the eight ss_cold samples of the
+chop bench, but a draw of 30 other samples still lost the ripple loop in four samples
+whose cint_on was held low or toggled every period. A run of the same cells with reltol
+1e-5 showed no fault, so the fault is numerical.
+
+The plain netlists carry no junction areas, so the cells' inner nodes have almost no
+capacitance. Every kit cell of the clock generator is now simulated from the kit's
+extracted layout (``parasitics = "c"`` in each configuration that holds the clock
+generator), and the clock generator's own nets carry estimated wire loads of 5 to 20 fF.
+You must not list espalto_clockgen itself as a cell, because a listed parent hides the
+extracted netlists of its children and ngspice then gets the plain ones again. The
+clock generator is included by ``spice/espalto_core.spice`` and by its own bench
+instead. Check the ``cells.spice`` of a run folder after any change to the cell lists:
+each kit cell there must give ad, as, pd and ps and carry its Cw capacitors.
+
+The flops and latches are still sensitive to one thing. When ngspice takes a step of
+1.5 ns or more while the slow bench clock edge (5 ns through 1 kOhm) crosses the
+threshold of the first gate, a latch or flop whose D input differs from its state can
+change state inside that step, before the clock edge that should move it. Runs of the
+same decks with reltol 1e-4, reltol 1e-5 or trtol 1 never show it. The two failures
+below are of this kind.
+
+Delay chain collapsed with trapezoidal steps
+--------------------------------------------
+With the extracted cells and trapezoidal steps, the falling edge of the six-cell delay
+chain was resolved in a single step of about 1 ns, so chop_delayed fell together with
+clk_chop and the non-overlap read -0.4 ns at tt and -0.1 ns at ss_cold in the clock
+generator bench. With Gear integration the chain gives its full delay on both edges, 3.2
+ns of non-overlap at tt and 5.5 ns at ss_cold. Gear integration is therefore used in
+every configuration (``signoff/espalto.toml``, ``signoff/clockgen.toml`` and
+``benches/blocks.toml``), with the tolerances unchanged.
+
+Runt phase after power-down
+---------------------------
+The clock generator bench showed a pulse of 1.3 to 1.6 ns on clk_chop and tick at the
+first clk fall after pd fell (runt_phases 3 at tt, ss_hot and ff_hot with Gear). pd falls
+while clk is high, so both enable latches held a 0 with a 1 at their input. At the start
+of the following clk fall ngspice took a step of about 1.5 ns, and both latches turned
+to 1 inside it, while clk_buf was still high. In the kit's dlclkp the enable that rose
+while clk was high had also left the node between its input devices floating at 2.07 V,
+above vdd. Each gate now holds its enable in a latch of four nand2 cells and gates the
+clock with an and2, so no node floats. That alone still gave the runt at tt. The bench
+clock now enters through a clkdlybuf4s50_1, whose slow inner node keeps the steps short
+through every clk edge, and the bench then reads runt_phases 0 at all four corners.
+
+cint_on half a tick early at ff_hot
+-----------------------------------
+At ff_hot the second wake flop takes its D of 1 at the clk fall after the first tick,
+inside a step of about 3 ns as that edge starts, instead of at the second tick. cint_on
+then rises half a tick early after each wake, and the bench reads cint_on_delay_cycles
+-1. The same deck with trtol 1 sets cint_on on the second tick. Two changes were tried at
+ff_hot and did not mend it: a clkdlybuf4s50_1 on the flops' clock, and a dlxtn_1 latch
+between the two flops, with and without a delayed gate. The rows stay open in ``signoff/pending``.
+In the chop bench pd stays low, so the counter only counts its two ticks from the
+operating point, and every sample of the recorded draws holds cint_on
+(``runs/clockgen_draws.md``).
 
 Start-up of the clock gate
 --------------------------

@@ -104,11 +104,11 @@ one corner, for example `make sim BENCH=chop CORNER=ss_cold`.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells and their symbols |
-| spice/ | the clock generator (kit standard cells) and the top level `espalto_core` |
-| benches/ | ngspice testbenches; `clockgen.sp` and `rrl_unit.sp` are block benches, run outside CI with `signoff sim benches/blocks.toml BENCH --corner CORNER` |
+| spice/ | the clock generator (kit standard cells, simulated from their extracted layout) and the top level `espalto_core`, which includes it |
+| benches/ | ngspice testbenches; `clockgen.sp` is the clock generator's bench in `signoff/clockgen.toml`, and `rrl_unit.sp` is a block bench, run outside CI with `signoff sim benches/blocks.toml rrl_unit --corner CORNER` |
 | espalto/ | measurement code that the benches' post scripts run |
 | tests/ | pytest tests of the measurement code, inputs in tests/cases/ |
-| signoff/ | the locked limits, the sign-off configuration and the open items |
+| signoff/ | the locked limits, the sign-off configurations (`espalto.toml` for the whole circuit, `clockgen.toml` for the clock generator) and the open items |
 | runs/ | recorded runs |
 | doc/ | design review and design notes |
 
