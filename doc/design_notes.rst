@@ -148,8 +148,8 @@ then rises half a tick early after each wake, and the bench reads cint_on_delay_
 ff_hot and did not mend it: a clkdlybuf4s50_1 on the flops' clock, and a dlxtn_1 latch
 between the two flops, with and without a delayed gate. The rows stay open in ``signoff/pending``.
 In the chop bench pd stays low, so the counter only counts its two ticks from the
-operating point, and every sample of the recorded draws holds cint_on
-(``runs/clockgen_draws.md``).
+operating point. Every sample of a draw of 30 at ss_cold (seed 11) counts its 48 ticks and
+holds cint_on high after 60 us (``runs/clockgen_draws.md``).
 
 Start-up of the clock gate
 --------------------------
