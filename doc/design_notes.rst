@@ -355,3 +355,51 @@ The other two show the same jump of the integrator output (at 155 us and 295 us)
 those readings come from the clock generator, not from the loop's margin. In attempt 6
 (commit bcedad6) no sample met such a glitch, and the figure read under 0.02% in all 32
 samples.
+
+Noise margin at ss_hot
+----------------------
+The noise row read 34.55 nV/rtHz at ss_hot (commit 3a438dc), against 33 nV/rtHz wanted
+before the stage is drawn. A .noise run of the noise bench's deck at 200 kHz with the device
+listing (pts_per_summary) showed that the 1 um NMOS sinks were flicker-dominated at 200 kHz.
+The CMFB sinks went from W/L 4/1 to 8/4 (with their CMFB mirror diode at 4/4), the fixed sinks
+from 0.8/1 to 1.6/4, and the PMOS mirrors on vbp to L = 2 um at half the W/L, so that the fold
+sources run at a higher Vdsat and a lower gm. The fold sources now give 54 uA at tt, 7 uA a side
+more for the wider Gm3. vcn rose by about 0.08 V (bias diode W/L 0.5/5.5) so that the longer
+sinks keep 0.12 V of saturation margin at every corner.
+
+Input-referred density at 200 kHz and ss_hot, one device of each pair (nV/rtHz):
+
+============================  =====================  ======================
+Contributor                   Before (3a438dc)       After (6fc5376)
+============================  =====================  ======================
+Rin body, each                19.43                  19.43
+bridge arm, each              4.97                   4.97
+input pair MI1                6.74                   6.79
+CMFB sink MR1                 7.46 (6.82 flicker)    4.08
+fold source MF1               5.22                   4.35
+Rin head, each                3.95                   3.95
+fixed sink MS1                3.68                   1.39
+CH1 native switch MC1N        2.29                   2.29
+Gm3 sink                      2.25                   2.25
+second stage M1               1.93                   1.91
+total at 200 kHz              34.76                  33.05
+============================  =====================  ======================
+
+The "after" column is with the first release's ripple loop (Gm3 at 2.5 uA a side), where the
+CMFB sinks still carry the 7 uA a side that the wider Gm3 later takes. With the ripple loop of
+attempt 6 the Gm3 sinks read about 2.0 nV/rtHz each, and the noise row reads 32.94 nV/rtHz at
+ss_hot (``signoff sim signoff/espalto.toml noise --corner ss_hot --schematic`` on the ripple-loop
+branch at commit bcedad6). The resistors alone give 29.9 nV/rtHz there, so the amplifier's
+share is about 13.5 nV/rtHz.
+
+Output common-mode spread
+-------------------------
+The output common mode spreads by up to 70 mV over the mismatch samples. The CMFB amplifier is
+one transconductance stage without an integrator. Its loop holds the sink current that the
+fold branch needs, and the common-mode voltage error is whatever steers the CMFB pair to give
+that current. At tt the CMFB pair runs at 4.7 uA a side with gm = 93 uS, and each input-stage
+sink is twice the mirror diode, so the error is about 10 mV for every microampere that a
+sample's fold sources, tail and sinks ask of the CMFB sinks (a .op of the noise bench's deck at
+tt, commit 03b079a). Mirror mismatch of 2 to 3 uA a side gives the observed 20 to 40 mV each way.
+A second gain stage in the CMFB would remove it. Until then the converter's input range must
+take VDD/2 plus or minus 70 mV.

@@ -149,3 +149,66 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - The middle nodes connect to sp and sn, which the powered bridge holds at VDD/2.
      - ``cint_droop_mv`` in the wake bench at every corner
      - 0.04 to 0.16 mV at the four corners
+   * - R16
+     - Gm3 could steer only about 2.5 uA, about 3 mV of pair offset.
+     - serious
+     - Gm3 sinks of 7 uA a side (W/L 12/8), fold sources raised by 7 uA a side.
+     - ``signoff run signoff/ripple_range.toml`` (plus and minus 10 mV of emulated pair offset)
+     - 76.4 to 96.5 dB, offset within 0.65 uV at the four corners (ripple-loop branch, bcedad6)
+   * - R17
+     - A DC error current at the integrator input leaves a ripple floor of 6 to 57 uV.
+     - serious
+     - Found by experiment to be mainly the offset difference of the two integrating
+       amplifiers, switched through the buffer output capacitance. Cs of 2 pF, smaller CH3,
+       larger amplifier inputs and a reference divider of their own.
+     - ripple row, ``runs/ripple_attempts.md``
+     - floor 1.7 to 51 uV, not yet under 3 uV; listed in ``signoff/pending``
+   * - R18
+     - The noise row read 34.55 of 35 nV/rtHz at ss_hot before the stage is drawn.
+     - serious
+     - Longer sinks and fold sources (``doc/design_notes.rst``, "Noise margin at ss_hot").
+     - noise row
+     - 32.94 nV/rtHz at ss_hot (bcedad6)
+   * - R19
+     - Kit flops of the clock generator misbehaved under mismatch at ss_cold.
+     - serious
+     - Extracted kit cells, wire loads, static gate latches, Gear in every configuration.
+     - ``signoff/clockgen.toml``, ``runs/clockgen_draws.md``
+     - one draw of 30 at ss_cold counts every tick and holds cint_on; cint_on rises half a
+       tick early at ff_hot in the block bench, listed in ``signoff/pending``
+   * - R20
+     - Schematics drawn as device grids.
+     - serious
+     - The input stage is redrawn with wires; the other leaves follow with the datasheet.
+     - ``runs/input_stage_redraw.md``
+     - netgen: circuits match uniquely, device lines identical
+   * - R21
+     - A wider Gm3 starves the fold branch.
+     - serious
+     - Fold sources raised by Gm3's sink current, booked in the input stage.
+     - ripple_range rows at ss_cold
+     - fold branch 8.6 uA a side at ss_cold in a .op of the noise deck at 03b079a, with 6.4 uA Gm3 sinks standing in
+   * - R22
+     - The ripple loop's margin cannot be read in .ac.
+     - serious
+     - The chop bench prints ``rrl_overshoot_pct``.
+     - chop bench at four corners
+     - under 0.02% in attempt 6
+   * - R23
+     - CPU time of a slower ripple loop.
+     - serious
+     - Unity-gain frequency kept at 11.8 kHz at tt.
+     - ``runs/cpu_time.md``
+     - chop about 136 CPU s a run at tt, about 270 s at ss_cold with the extracted kit cells
+   * - R24
+     - tick frozen by chop_en as the plan drew it.
+     - serious
+     - Already a latch of its own on pd alone.
+     - ``tick_chop_off`` row of ``signoff/clockgen.toml``
+     - four ticks while chopping is off, at every corner
+   * - R25
+     - The output common mode spreads up to 70 mV over mismatch.
+     - minor
+     - Explained in ``doc/design_notes.rst`` ("Output common-mode spread"), no change.
+     - chop bench ``output_cm_v``
+     - to be stated in the datasheet

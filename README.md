@@ -114,7 +114,11 @@ one corner, for example `make sim BENCH=chop CORNER=ss_cold`.
 
 ## Status
 
-This is the first release: every block is a first-cut transistor design, and the whole circuit
-amplifies the bridge at typical. The drawn input stage, the real-number model, the test-mode
-sequencer and its flow, the production-test procedure and the datasheet are not built yet, and
-are listed in `signoff/pending` with every unmet row.
+This is the second release in progress. The clock generator is simulated from the kit's extracted
+cells with wire loads and static gate latches (`signoff/clockgen.toml`), the ripple loop corrects
+plus and minus 10 mV of pair offset at every corner (`signoff/ripple_range.toml`), the input stage's
+sinks and fold sources were lengthened for noise, and its schematic is redrawn with wires. The
+results table above is still that of the first release's run; the figures of this release's
+blocks are in doc/design_notes.rst, doc/design_review.rst and runs/, each with its run. The ripple
+floor, the early cint_on at ff_hot, the drawn input stage and everything of the third release are
+listed in `signoff/pending`.
