@@ -120,5 +120,6 @@ plus and minus 10 mV of pair offset at every corner (`signoff/ripple_range.toml`
 sinks and fold sources were lengthened for noise, and its schematic is redrawn with wires. The
 results table above is still that of the first release's run; the figures of this release's
 blocks are in doc/design_notes.rst, doc/design_review.rst and runs/, each with its run. The ripple
-floor, the early cint_on at ff_hot, the drawn input stage and everything of the third release are
+row meets the fixed draw but is not counted as met until another draw of 30 samples is run
+(runs/ripple_attempts.md). The early cint_on at ff_hot, the drawn input stage and everything of the third release are
 listed in `signoff/pending`.

@@ -53,3 +53,12 @@ quadrature part is still up to 50 uV (sample 7), and its path at 85 C was not fo
 met on all 32 samples of attempt 6, but only because the changed draw has no sample with a
 near-zero offset. A sample like the first release's sample 5 (32 uV of loop-off ripple at
 ff_hot) would still read under 20 dB. No third attempt was run in the time given.
+
+## State at the end of attempt 6
+
+The ripple row is no longer listed in `signoff/pending`, because the fixed draw of attempt 6 met it
+on all 32 samples and signoff fails a pending row under which nothing fails. It is not counted as
+met yet: no other draw of 30 samples has been run at its worst corner on the merged design, and the
+floor of 1.7 to 51 uV means that a sample with under about 30 uV of loop-off ripple would read
+under 20 dB. The first chop runs of the merged design at tt read 66.4 to 85.8 dB (samples 1 to 4 of
+an unfinished `signoff run signoff/espalto.toml` at commit e47a135).
