@@ -60,5 +60,8 @@ The ripple row is no longer listed in `signoff/pending`, because the fixed draw 
 on all 32 samples and signoff fails a pending row under which nothing fails. It is not counted as
 met yet: no other draw of 30 samples has been run at its worst corner on the merged design, and the
 floor of 1.7 to 51 uV means that a sample with under about 30 uV of loop-off ripple would read
-under 20 dB. The first chop runs of the merged design at tt read 66.4 to 85.8 dB (samples 1 to 4 of
-an unfinished `signoff run signoff/espalto.toml` at commit e47a135).
+under 20 dB. The chop runs of the merged design that finished before the stop, in an unfinished `signoff run
+signoff/espalto.toml` at commit e47a135, read 52.1 to 85.8 dB and -9.0 to 10.2 uV at tt (all 8
+samples) and 65.3 to 90.9 dB and -4.7 to -4.0 uV at ss_cold (samples 1 to 4), each with 48 ticks
+and cint_on held high. The unfinished `signoff run signoff/ripple_range.toml` at commit e47a135
+read 93.1 to 95.5 dB at tt and ss_cold for both signs of the emulated offset.
