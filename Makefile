@@ -34,11 +34,23 @@ sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Sign off every configuration in signoff/, then list what is still open
+# The configurations run side by side, so that the short ones fill the cores that the
+# last long runs of another leave idle. Each log is printed whole when all have ended.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs && rm -f build/logs/*.log build/logs/*.rc
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config (log in build/logs/$$name.log)"; \
+		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		rc=$$(cat build/logs/$$name.rc 2>/dev/null || echo missing); \
+		[ "$$rc" = 0 ] || { echo "signoff run $$config exited with $$rc"; status=1; }; \
+	done; exit $$status
 
 check: test signoff pending
 

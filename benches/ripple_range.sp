@@ -27,7 +27,7 @@ boffset xcore.foldp xcore.foldn i = {offset_mv * 1e-3 / 2} *
 .control
 set num_threads=1
 save v(outp) v(outn) v(xcore.xrrl.int_outp) v(xcore.xrrl.int_outn)
-tran 10n 300u 0 100n
+tran 10n 260u 0 100n
 let vout = v(outp) - v(outn)
 let vint = v(xcore.xrrl.int_outp) - v(xcore.xrrl.int_outn)
 set wr_singlescale
@@ -36,8 +36,8 @@ wrdata ripple_range.txt vout vint
 
 * report the output common mode and the integrator outputs against their rails
 let vcm = (v(outp) + v(outn)) / 2
-meas tran output_cm_v avg vcm from=260u to=300u
-meas tran int_outp_v avg v(xcore.xrrl.int_outp) from=260u to=300u
-meas tran int_outn_v avg v(xcore.xrrl.int_outn) from=260u to=300u
+meas tran output_cm_v avg vcm from=220u to=260u
+meas tran int_outp_v avg v(xcore.xrrl.int_outp) from=220u to=260u
+meas tran int_outn_v avg v(xcore.xrrl.int_outn) from=220u to=260u
 .endc
 .end
