@@ -11,8 +11,8 @@ vatest atest_en 0 0
 vimb_p inp bridge_p 1.25m
 vimb_n inn bridge_n -1.25m
 
-* power-down from 300 us for 1 ms, released 100 ns after a rising clk edge
-vpd pd 0 pwl(0 0 300u 0 300.005u {vdd} 1300.1u {vdd} 1300.105u 0)
+* power-down from 200 us for 1 ms, released 100 ns after a rising clk edge
+vpd pd 0 pwl(0 0 200u 0 200.005u {vdd} 1200.1u {vdd} 1200.105u 0)
 
 * Draw about 2.2 uA from one fold node to stand for a 3 mV offset of the input pair.
 * The ripple loop must then hold a real correction on Cint through the power-down.
@@ -21,7 +21,7 @@ roffset xcore.foldp 0 620k
 .control
 set num_threads=1
 save v(outp) v(outn) v(xcore.xrrl.cint_outp) v(xcore.xrrl.cint_inp) v(xcore.xrrl.cint_outn) v(xcore.xrrl.cint_inn)
-tran 10n 1550u 0 100n
+tran 10n 1450u 0 100n
 let vout = v(outp) - v(outn)
 let vcint = v(xcore.xrrl.cint_outp) - v(xcore.xrrl.cint_inp) - v(xcore.xrrl.cint_outn) + v(xcore.xrrl.cint_inn)
 set wr_singlescale
