@@ -70,10 +70,15 @@ xph2inv crossed_n vss vss vdd vdd ph2 sky130_fd_sc_hd__inv_2
 xph2buf crossed_n vss vss vdd vdd ph2_b sky130_fd_sc_hd__buf_2
 
 * count two ticks after wake
+* The flops take alternate tick edges (rising, falling, rising), so a flop's D never
+* differs from its state at the edge that should not move it. With two rising-edge
+* flops the second one held a new D through the tick fall, and at ff_hot ngspice let
+* it through at the start of that fall, half a tick early (doc/design_notes.rst).
 * pd_b serves as the first flop's data to avoid a tie cell. dfrbp_2 gives both
 * polarities of cint_on with drive 2.
 xwake1 tick pd_b pd_b vss vss vdd vdd wake_first sky130_fd_sc_hd__dfrtp_1
-xwake2 tick wake_first pd_b vss vss vdd vdd cint_on cint_on_b sky130_fd_sc_hd__dfrbp_2
+xwake2 tick wake_first pd_b vss vss vdd vdd wake_second sky130_fd_sc_hd__dfrtn_1
+xwake3 tick wake_second pd_b vss vss vdd vdd cint_on cint_on_b sky130_fd_sc_hd__dfrbp_2
 
 * decode the integrator reset
 * int_rst = !(pd | chop_en & rrl_en) is one a21oi, so pd always wins.
@@ -117,6 +122,7 @@ Cw_ph1_b ph1_b vss 20f
 Cw_ph2 ph2 vss 20f
 Cw_ph2_b ph2_b vss 20f
 Cw_wake_first wake_first vss 5f
+Cw_wake_second wake_second vss 5f
 Cw_cint_on cint_on vss 20f
 Cw_cint_on_b cint_on_b vss 20f
 Cw_int_rst int_rst vss 20f
