@@ -141,15 +141,79 @@ through every clk edge, and the bench then reads runt_phases 0 at all four corne
 
 cint_on half a tick early at ff_hot
 -----------------------------------
-At ff_hot the second wake flop takes its D of 1 at the clk fall after the first tick,
-inside a step of about 3 ns as that edge starts, instead of at the second tick. cint_on
-then rises half a tick early after each wake, and the bench reads cint_on_delay_cycles
--1. The same deck with trtol 1 sets cint_on on the second tick. Two changes were tried at
-ff_hot and did not mend it: a clkdlybuf4s50_1 on the flops' clock, and a dlxtn_1 latch
-between the two flops, with and without a delayed gate. The rows stay open in ``signoff/pending``.
-In the chop bench pd stays low, so the counter only counts its two ticks from the
-operating point. Every sample of a draw of 30 at ss_cold (seed 11) counts its 48 ticks and
-holds cint_on high after 60 us (``runs/clockgen_draws.md``).
+The wake counter first had two rising-edge flops clocked by tick, a dfrtp_1 and the
+dfrbp_2 that drives cint_on. At ff_hot the clock generator bench read cint_on_delay_cycles
+-1, because cint_on rose at the clk fall after the first tick, half a tick early, after
+each wake. The same deck with trtol 1 set cint_on on the second tick. A clkdlybuf4s50_1 on
+the flops' clock did not mend it, and neither did a dlxtn_1 latch between the two flops,
+with or without a delayed gate.
+
+The failing deck (``signoff sim signoff/clockgen.toml clockgen --corner ff_hot`` on commit
+94998e0) was rerun by hand in its run folder with the second flop's inner nodes saved.
+After the first tick that flop's master latch is closed for the whole high phase, holding
+a 0 while its D is already 1. At 48.502 us, 2 ns into the next clk fall, clk was at 1.1 V
+and neither clk_buf nor tick had moved, yet the master node went to the other state within
+a single step of 0.25 ns. The slave latch was still open, so cint_on followed at once. The
+flop's own clock had not changed, so no edge raced through the flop. The step simply
+landed the closed latch in the state of its input, as described under "Kit flops and
+clock gates in ngspice".
+
+The counter now has three flops on alternate tick edges: the dfrtp_1 (rising edge), a
+dfrtn_1 (falling edge) and the dfrbp_2 (rising edge). cint_on still rises on the second
+rising tick after wake. Each flop's D changes only while that flop's master latch is open,
+just after the tick edge of the other polarity. Where a slave latch holds a value other
+than its input, it does so only in the half period that ends at the edge that moves it.
+A closed latch that differs from its input therefore never meets an edge that should
+leave it alone, and a flip of the kind above can at most move a flop at the start of its
+own edge.
+
+The clock generator bench meets every row with the new counter. The runs are ``signoff
+sim signoff/clockgen.toml clockgen --corner CORNER -j 3 --out build/signoff/cg_CORNER`` on
+commit e23b7a1 (ss_cold, ss_hot and tt ran with ``-j 1``, three at a time). The delay
+after the tick is the time from the second tick to cint_on, both at half swing, after the
+first and the second wake (the ``c_rise`` and ``k_first`` measures in ``run.log``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cint_on_delay_cycles
+     - cint_on_delay_min_cycles
+     - cint_on after the second tick
+     - iq_pd
+   * - tt
+     - 2
+     - 2
+     - 0.97 and 1.00 ns
+     - 28.5 nA
+   * - ss_cold
+     - 2
+     - 2
+     - 1.86 and 1.80 ns
+     - 24.1 nA
+   * - ss_hot
+     - 2
+     - 2
+     - 1.57 and 1.60 ns
+     - 25.1 nA
+   * - ff_hot
+     - 2
+     - 2
+     - 0.71 and 0.70 ns
+     - 46.1 nA
+
+At ff_hot the third flop raised iq_pd from 45.8 nA (commit 94998e0) to 46.1 nA, against a
+budget of 100 nA.
+The six crossing corners of the clock generator also meet every row
+(``runs/crossings_clockgen.md``).
+
+In the chop bench pd stays low, so the counter only counts its ticks from the operating
+point. Every sample of a draw of 30 at ss_cold (seed 11) counted its 48 ticks and held
+cint_on high after 60 us with the two-flop counter (``runs/clockgen_draws.md``).
+With the three-flop counter, ``signoff sim signoff/espalto.toml chop --corner ff_hot
+--samples 2 -j 2 --out build/signoff/chop_ff`` on commit e23b7a1 gave tick_count 48 and
+cint_on_min_v 1.9794 V (vdd 1.98 V) in both samples (seeds 1 and 2). The offset read -0.37
+and 3.84 uV and the ripple reduction 72.1 and 72.5 dB.
 
 Start-up of the clock gate
 --------------------------

@@ -172,10 +172,11 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
    * - R19
      - Kit flops of the clock generator misbehaved under mismatch at ss_cold.
      - serious
-     - Extracted kit cells, wire loads, static gate latches, Gear in every configuration.
-     - ``signoff/clockgen.toml``, ``runs/clockgen_draws.md``
-     - one draw of 30 at ss_cold counts every tick and holds cint_on; cint_on rises half a
-       tick early at ff_hot in the block bench, listed in ``signoff/pending``
+     - Extracted kit cells, wire loads, static gate latches, Gear in every configuration,
+       and a wake counter on alternate tick edges.
+     - ``signoff/clockgen.toml``, ``runs/clockgen_draws.md``, ``runs/crossings_clockgen.md``
+     - one draw of 30 at ss_cold counts every tick and holds cint_on; the block bench
+       meets every row at the four corners and the six crossing corners (e23b7a1)
    * - R20
      - Schematics drawn as device grids.
      - serious

@@ -70,10 +70,9 @@ xph2inv crossed_n vss vss vdd vdd ph2 sky130_fd_sc_hd__inv_2
 xph2buf crossed_n vss vss vdd vdd ph2_b sky130_fd_sc_hd__buf_2
 
 * count two ticks after wake
-* The flops take alternate tick edges (rising, falling, rising), so a flop's D never
-* differs from its state at the edge that should not move it. With two rising-edge
-* flops the second one held a new D through the tick fall, and at ff_hot ngspice let
-* it through at the start of that fall, half a tick early (doc/design_notes.rst).
+* The flops take alternate tick edges, so no flop holds a new D through an edge that
+* must not move it. With two rising-edge flops, ngspice let cint_on through at the
+* tick fall at ff_hot, half a tick early (doc/design_notes.rst).
 * pd_b serves as the first flop's data to avoid a tie cell. dfrbp_2 gives both
 * polarities of cint_on with drive 2.
 xwake1 tick pd_b pd_b vss vss vdd vdd wake_first sky130_fd_sc_hd__dfrtp_1

@@ -115,11 +115,12 @@ one corner, for example `make sim BENCH=chop CORNER=ss_cold`.
 ## Status
 
 This is the second release in progress. The clock generator is simulated from the kit's extracted
-cells with wire loads and static gate latches (`signoff/clockgen.toml`), the ripple loop corrects
+cells with wire loads, static gate latches and a wake counter on alternate tick edges
+(`signoff/clockgen.toml`), the ripple loop corrects
 plus and minus 10 mV of pair offset at every corner (`signoff/ripple_range.toml`), the input stage's
 sinks and fold sources were lengthened for noise, and its schematic is redrawn with wires. The
 results table above is still that of the first release's run; the figures of this release's
 blocks are in doc/design_notes.rst, doc/design_review.rst and runs/, each with its run. The ripple
 row meets the fixed draw but is not counted as met until another draw of 30 samples is run
-(runs/ripple_attempts.md). The early cint_on at ff_hot, the drawn input stage and everything of the third release are
-listed in `signoff/pending`.
+(runs/ripple_attempts.md). The drawn input stage and everything of the third release are listed in
+`signoff/pending`.
