@@ -21,7 +21,7 @@ roffset xcore.foldp 0 620k
 .control
 set num_threads=1
 save v(outp) v(outn) v(xcore.xrrl.cint_outp) v(xcore.xrrl.cint_inp) v(xcore.xrrl.cint_outn) v(xcore.xrrl.cint_inn)
-tran 10n 1450u 0 100n
+tran 10n 1400u 0 100n
 let vout = v(outp) - v(outn)
 let vcint = v(xcore.xrrl.cint_outp) - v(xcore.xrrl.cint_inp) - v(xcore.xrrl.cint_outn) + v(xcore.xrrl.cint_inn)
 set wr_singlescale
