@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Draw table of chop runs"""
+# Writes the Markdown table of runs/second_draws.md from the run folders that
+# `signoff sim signoff/espalto.toml chop --samples 30 --seed N --out DIR` leaves.
+#   python3 runs/draw_table.py DIR [DIR ...]
+
+import pathlib
+import re
+import sys
+
+FIGURES = ["tick_count", "cint_on_min_v", "output_cm_v", "offset_uv", "ripple_off_mv",
+           "ripple_on_mv", "ripple_reduction_db", "rrl_settle_us", "rrl_overshoot_pct"]
+PATTERN = re.compile(r"^([a-z_]+)\s*=\s*([-+0-9.eE]+)")
+
+
+def figures(folder):
+    values = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if not path.exists():
+            raise SystemExit(f"draw_table: {path} is missing")
+        for line in path.read_text().splitlines():
+            match = PATTERN.match(line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise SystemExit(f"draw_table: {folder} lacks {', '.join(missing)}")
+    return values
+
+
+def table(out):
+    runs = sorted((out / "spec" / "chop").glob("*_sample_*"),
+                  key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not runs:
+        raise SystemExit(f"draw_table: no chop runs under {out}")
+
+    # print one line a sample
+    print(f"Runs under {out}, {len(runs)} samples")
+    print()
+    print("| Sample | " + " | ".join(FIGURES) + " |")
+    print("|---" * (len(FIGURES) + 1) + "|")
+    rows = []
+    for run in runs:
+        values = figures(run)
+        rows.append(values)
+        cells = [f"{values[name]:.4g}" if name != "tick_count" else f"{values[name]:.0f}" for name in FIGURES]
+        print(f"| {run.name} | " + " | ".join(cells) + " |")
+
+    # summarise the rows' figures
+    print()
+    for name in ("offset_uv", "ripple_reduction_db", "ripple_on_mv", "tick_count", "cint_on_min_v"):
+        column = [values[name] for values in rows]
+        print(f"- {name}: {min(column):.4g} to {max(column):.4g}")
+    print()
+
+
+def main(argv):
+    if not argv:
+        raise SystemExit("usage: draw_table.py DIR [DIR ...]")
+    for out in argv:
+        table(pathlib.Path(out))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

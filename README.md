@@ -27,34 +27,51 @@ stage's offset current at the fold nodes with a correction transconductor (Gm3).
 ## Results
 
 Every figure below is from the schematic: xschem leaf cells with junction areas and estimated wire
-loads, simulated in ngspice by `signoff`. None is from an extracted layout or the model yet. The
-run is `signoff run signoff/espalto.toml` on commit ff2f160, recorded in [runs/signoff.md](runs/signoff.md), whose
-table gives every corner and sample. The worst value over the corners and samples that the row
-names is shown.
+loads, and the clock generator's kit cells from the kit's extracted layout, simulated in ngspice by
+`signoff`. None is from an extracted input stage or the model yet. The run is `make signoff` on
+commit 7ec508b, which signs off `signoff/espalto.toml`, `signoff/ripple_range.toml` and
+`signoff/clockgen.toml`, recorded in [runs/signoff.md](runs/signoff.md) with every corner and
+sample. The worst value over the corners and samples that the row names is shown. The rows of
+the two project configurations (ripple-loop range and clock generator) follow the locked rows.
+The offset and ripple rows are judged on CI's fixed draw of 8 samples a corner; other draws of 30
+samples at their worst corners are in [runs/second_draws.md](runs/second_draws.md).
 
 | Row | Limit | Worst figure | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 dB | 39.991 dB | tt | met | schematic | runs/signoff.md |
-| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 dB | 39.706 dB | ss_cold | met | schematic | runs/signoff.md |
-| Input offset without trim, every mismatch sample | at least -30, at most 30 uV | 7.7735 uV | ss_cold sample 8 | met | schematic | runs/signoff.md |
-| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 dB | -3.4101 dB | ff_hot sample 5 | missed | schematic | runs/signoff.md |
-| Output ripple reduction, stretch goal | at least 30 dB | -3.4101 dB | ff_hot sample 5 | missed (stretch) | schematic | runs/signoff.md |
-| Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 nV/rtHz | 34.553 nV/rtHz | ss_hot | met | schematic | runs/signoff.md |
-| Closed-loop -3 dB bandwidth | at least 20 kHz | 45.46 kHz | ss_hot | met | schematic | runs/signoff.md |
-| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 us | 27.568 us | ss_hot | met | schematic | runs/signoff.md |
-| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 us | 30.076 us | ss_hot | met (stretch) | schematic | runs/signoff.md |
-| Active supply current | at most 240 uA | 195.19 uA | tt | met | schematic | runs/signoff.md |
-| Power-down supply current | at most 500 nA | 97.158 nA | ff_hot | met | schematic | runs/signoff.md |
-| Phase margin of the differential feedback loop | at least 45 deg | 102.68 deg | ss_cold | met | schematic | runs/signoff.md |
-| Phase margin of the common-mode feedback loop | at least 45 deg | 61.638 deg | tt | met | schematic | runs/signoff.md |
-| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 deg | 81.624 deg | ff_hot | met | schematic | runs/signoff.md |
-| Start-up from the supply ramp to 0.1% of the final output | at most 1000 us | 51.486 us | ss_hot | met | schematic | runs/signoff.md |
-| Model against transistors, wake-up time | at most 15 % | not measured |  | not built yet | none | no bench yet |
-| Sequencer bench failures | at most 0  | not measured |  | not built yet | none | no bench yet |
-| Sequencer outputs unknown after reset | at most 0  | not measured |  | not built yet | none | no bench yet |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | not measured |  | not built yet | none | no bench yet |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | not measured |  | not built yet | none | no bench yet |
-| Routing violations after detailed routing | at most 0  | not measured |  | not built yet | none | no bench yet |
+| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 dB | 39.992 dB | tt | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 dB | 39.707 dB | ss_cold | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Input offset without trim, every mismatch sample | at least -30, at most 30 uV | 15.778 uV | ff_hot sample 6 | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 dB | 49.984 dB | ss_hot sample 6 | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Output ripple reduction, stretch goal | at least 30 dB | 49.984 dB | ss_hot sample 6 | met (stretch) | schematic | runs/signoff.md, signoff/espalto.toml |
+| Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 nV/rtHz | 32.975 nV/rtHz | ss_hot | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Closed-loop -3 dB bandwidth | at least 20 kHz | 45.29 kHz | ss_hot | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 us | 30.41 us | ss_hot | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 us | 32.727 us | ss_hot | met (stretch) | schematic | runs/signoff.md, signoff/espalto.toml |
+| Active supply current | at most 240 uA | 205.34 uA | tt | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Power-down supply current | at most 500 nA | 119.6 nA | ff_hot | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Phase margin of the differential feedback loop | at least 45 deg | 101.47 deg | tt | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Phase margin of the common-mode feedback loop | at least 45 deg | 57.706 deg | tt | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 deg | 82.501 deg | ff_hot | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Start-up from the supply ramp to 0.1% of the final output | at most 1000 us | 56.474 us | ss_hot | met | schematic | runs/signoff.md, signoff/espalto.toml |
+| Output ripple at 200 kHz, loop off over loop on, with 10 mV of input-pair offset in either sign | at least 20 dB | 70.912 dB | ss_hot offset_mv=-10 | met | schematic | runs/signoff.md, signoff/ripple_range.toml |
+| Input offset left by the ripple loop, with 10 mV of input-pair offset in either sign | at least -30, at most 30 uV | -0.6479 uV | ss_hot offset_mv=10 | met | schematic | runs/signoff.md, signoff/ripple_range.toml |
+| Chopper phase pulses shorter than 2 us, over stops, starts and power-down | at most 0 | 0 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| Non-overlap of ph1 and ph2 at half swing, both gaps, every edge | at least 1 ns | 2.3 ns | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| Non-overlap of ph1 and ph2 from 10% to 10% of the swing | at least 0 ns | 1.7 ns | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| Falling phase edges measured, exactly the 30 that the bench's modes allow | at least 30, at most 30 | 30 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| Phases not held straight (ph1 high, ph2 low) while chopping is off or in power-down | at most 0 | 0 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| tick pulses in power-down | at most 0 | 0 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| tick pulses while chopping is off, one for each of the 4 clk periods | at least 4, at most 4 | 4 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| Latest rise of cint_on after wake, in ticks, -1 for a rise off a tick edge | at least 2, at most 2 | 2 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| Earliest rise of cint_on after wake, in ticks | at least 2 | 2 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| Wrong static levels of int_rst, cint_on and pd_b in each mode | at most 0 | 0 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| Clock generator current in power-down, clk running | at most 100 nA | 46.095 nA | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| Model against transistors, wake-up time | at most 15 % | not measured | | not built yet | none | no bench yet |
+| Sequencer bench failures | at most 0 | not measured | | not built yet | none | no bench yet |
+| Sequencer outputs unknown after reset | at most 0 | not measured | | not built yet | none | no bench yet |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | not measured | | not built yet | none | no bench yet |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | not measured | | not built yet | none | no bench yet |
+| Routing violations after detailed routing | at most 0 | not measured | | not built yet | none | no bench yet |
 
 Noise is an estimate: a `.noise` run with the choppers held, folded at the odd harmonics of
 200 kHz (ngspice has no periodic noise analysis, and its devices are silent in a transient).
@@ -116,11 +133,9 @@ one corner, for example `make sim BENCH=chop CORNER=ss_cold`.
 
 This is the second release in progress. The clock generator is simulated from the kit's extracted
 cells with wire loads, static gate latches and a wake counter on alternate tick edges
-(`signoff/clockgen.toml`), the ripple loop corrects
-plus and minus 10 mV of pair offset at every corner (`signoff/ripple_range.toml`), the input stage's
-sinks and fold sources were lengthened for noise, and its schematic is redrawn with wires. The
-results table above is still that of the first release's run; the figures of this release's
-blocks are in doc/design_notes.rst, doc/design_review.rst and runs/, each with its run. The ripple
-row meets the fixed draw but is not counted as met until another draw of 30 samples is run
-(runs/ripple_attempts.md). The drawn input stage and everything of the third release are listed in
-`signoff/pending`.
+(`signoff/clockgen.toml`), the ripple loop corrects plus and minus 10 mV of pair offset at every
+corner (`signoff/ripple_range.toml`), the input stage's sinks and fold sources were lengthened for
+noise, and its schematic is redrawn with wires. The results table above is this release's run on
+the schematic. The crossing corners are in `runs/crossings.md` and `runs/crossings_clockgen.md`.
+The input stage is not drawn yet, so the offset and noise rows are judged on its schematic. The
+drawn input stage, CI's time and everything of the third release are listed in `signoff/pending`.

@@ -1,9 +1,59 @@
-# CPU time of each bench at tt
+# CPU time of the benches
+
+## Second release
+
+The clock generator is now simulated from the kit's extracted cells with Gear integration, and
+this made every transient run of the whole circuit about three times slower than in the first
+release. A profile of one chop run at ss_cold (commit 94998e0, the 300 us run of that commit,
+`rusage all` added to a copy of its deck) gave 20,334 time points, 5,076 of them rejected, and
+96,533 Newton iterations in 221 s, of which 166 s were device loads. The same run with chop_en
+low took 7,909 time points and 78 s, so each chopper edge costs about 100 time points. A larger
+maximum step (200 ns) saved under 2%.
+
+The windows were therefore shortened, as the plan allows, without touching tolerances or samples:
+four chopper periods in every measurement window, the ripple loop enabled at 80 us, the chop run
+cut from 300 to 200 us, the ripple-range run from 300 to 220 us, the gain run from 200 to 160 us,
+and the wake run from 1550 to 1400 us (power-down from 200 us). At tt, samples 1 and 2 of the chop
+bench gave the same offset to within 1 nV and the gain and wake benches the same figures to the printed
+digits as the longer runs.
+
+CPU time of one run on a quiet machine, from `/usr/bin/time` around `signoff sim`, with the plan's
+budget:
+
+| Bench | Run | Corner | Commit | CPU time, one run | Budget |
+|---|---|---|---|---|---|
+| chop | 300 us | ss_cold | 94998e0 | 259 s (518 s for 2 samples) | 150 s |
+| chop | 300 us profile (ngspice's own count) | ss_cold | 94998e0 | 221 s | 150 s |
+| wake | 1550 us | tt | 94998e0 | 608 s | 300 s |
+| clockgen | 155 us | tt | 94998e0 | 184 s | 60 s |
+| ripple_range | 300 us | tt | 94998e0 | 273 s (545 s for 2 points) | 60 s |
+
+The whole sign-off, `make signoff` with the three configurations side by side at commit 7ec508b
+(shorter windows, three-flop wake counter), took 16,268 s of user time (271 CPU minutes) and 41
+minutes of wall time on the 8-core build machine, while another job used two cores. Wall time of
+each run in that sign-off, with up to 20 runs sharing the 8 cores:
+
+| Bench | Runs | Mean wall time | Longest |
+|---|---|---|---|
+| chop | 32 | 374 s | 731 s |
+| wake | 4 | 758 s | 775 s |
+| gain | 4 | 611 s | 646 s |
+| supply | 2 | 181 s | 187 s |
+| noise, bw, stab | 12 | 4 to 12 s | 13 s |
+| clockgen | 4 | 858 s | 869 s |
+| ripple_range | 8 | 800 s | 831 s |
+
+signoff starts the runs in the order of the rows, so the four wake runs started only after the
+32 chop runs, 28 minutes into the run, and finished 13 minutes later, most of that time with
+half of the cores idle. CI is over its 25-minute
+target, and the item stays in `signoff/pending`.
+
+## First release
 
 Measured on 2026-12-23 at commit 6cf70fd with `/usr/bin/time` around `signoff sim signoff/espalto.toml BENCH --corner tt`,
 on the schematic of the first release, with the sign-off options (`method=gear`). User time
 includes about 1 s of signoff's own start-up. The chop bench runs its 8 mismatch samples at
-tt, so its figure is the total divided by 8. The plan's budget for one run is given beside it.
+tt, so its figure is the total divided by 8.
 
 | Bench | Analysis | CPU time, one run | Budget |
 |---|---|---|---|
@@ -15,6 +65,5 @@ tt, so its figure is the total divided by 8. The plan's budget for one run is gi
 | wake | transient, 1.55 ms | 193 s | 300 s |
 | supply | transient, 300 us | 51 s | 60 s |
 
-A whole `signoff run signoff/espalto.toml` runs 32 chop samples, 4 corners of every other bench
-and the lock check. On the 8-core build machine its spec check took 486 s of wall time at that commit, and the whole
-`.ci/run` took 11 minutes at commit 0184d41.
+At that commit the spec check took 486 s of wall time, and the whole `.ci/run` took 11 minutes
+at commit 0184d41.

@@ -1,4 +1,70 @@
-# Sign-off run of the first release
+# Sign-off runs
+
+## Second release, schematic
+
+`make signoff` on commit 7ec508b, 2026-12-23, on the 8-core build machine, which runs `signoff run`
+on `signoff/espalto.toml`, `signoff/clockgen.toml` and `signoff/ripple_range.toml` side by side.
+Every figure is from the schematic with the clock generator's kit cells from the kit's extracted
+layout; the input stage is not drawn yet. The tables below are copied unchanged from each run's
+`build/signoff/NAME/spec/table.md`, which signoff writes. The last lines were
+
+    SIGNOFF OPEN espalto (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+    SIGNOFF PASS clockgen: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+    SIGNOFF PASS ripple_range: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+
+The open items of `espalto` are the six rows of the third release, which have no bench yet and
+stand in `signoff/pending`.
+
+### signoff/espalto.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 | 39.992 | dB | tt | 39.992 | 39.992 | met on the schematic |
+| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 | 39.707 | dB | ss_cold | 39.707 | 40.133 | met on the schematic |
+| Input offset without trim, every mismatch sample | at least -30, at most 30 | 15.778 | uV | ff_hot sample 6 | -11.178 | 15.778 | met on the schematic |
+| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 | 49.984 | dB | ss_hot sample 6 | 49.984 | 82.981 | met on the schematic |
+| Output ripple reduction, stretch goal | at least 30 | 49.984 | dB | ss_hot sample 6 | 49.984 | 82.981 | met on the schematic (stretch) |
+| Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 | 32.975 | nV/rtHz | ss_hot | 22.569 | 32.975 | met on the schematic |
+| Closed-loop -3 dB bandwidth | at least 20 | 45.29 | kHz | ss_hot | 45.29 | 74.995 | met on the schematic |
+| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 | 30.41 | us | ss_hot | 23.012 | 30.41 | met on the schematic |
+| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 | 32.727 | us | ss_hot | 24.62 | 32.727 | met on the schematic (stretch) |
+| Active supply current | at most 240 | 205.34 | uA | tt | 205.34 | 205.34 | met on the schematic |
+| Power-down supply current | at most 500 | 119.6 | nA | ff_hot | 119.6 | 119.6 | met on the schematic |
+| Phase margin of the differential feedback loop | at least 45 | 101.47 | deg | tt | 101.47 | 103.69 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 57.706 | deg | tt | 57.706 | 60.379 | met on the schematic |
+| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 | 82.501 | deg | ff_hot | 82.501 | 84.7 | met on the schematic |
+| Start-up from the supply ramp to 0.1% of the final output | at most 1000 | 56.474 | us | ss_hot | 48.756 | 56.474 | met on the schematic |
+| Model against transistors, wake-up time | at most 15 |  | % |  |  |  | not measured |
+| Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
+| Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+
+### signoff/clockgen.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Chopper phase pulses shorter than 2 us, over stops, starts and power-down | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Non-overlap of ph1 and ph2 at half swing, both gaps, every edge | at least 1 | 2.3 | ns | ff_hot | 2.3 | 5.5 | met |
+| Non-overlap of ph1 and ph2 from 10% to 10% of the swing | at least 0 | 1.7 | ns | ff_hot | 1.7 | 4.36 | met |
+| Falling phase edges measured, exactly the 30 that the bench's modes allow | at least 30, at most 30 | 30 |  | tt | 30 | 30 | met |
+| Phases not held straight (ph1 high, ph2 low) while chopping is off or in power-down | at most 0 | 0 |  | tt | 0 | 0 | met |
+| tick pulses in power-down | at most 0 | 0 |  | tt | 0 | 0 | met |
+| tick pulses while chopping is off, one for each of the 4 clk periods | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met |
+| Latest rise of cint_on after wake, in ticks, -1 for a rise off a tick edge | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met |
+| Earliest rise of cint_on after wake, in ticks | at least 2 | 2 |  | tt | 2 | 2 | met |
+| Wrong static levels of int_rst, cint_on and pd_b in each mode | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Clock generator current in power-down, clk running | at most 100 | 46.095 | nA | ff_hot | 24.136 | 46.095 | met |
+
+### signoff/ripple_range.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output ripple at 200 kHz, loop off over loop on, with 10 mV of input-pair offset in either sign | at least 20 | 70.912 | dB | ss_hot offset_mv=-10 | 70.912 | 95.58 | met on the schematic |
+| Input offset left by the ripple loop, with 10 mV of input-pair offset in either sign | at least -30, at most 30 | -0.6479 | uV | ss_hot offset_mv=10 | -0.6479 | 0.64784 | met on the schematic |
+
+## First release
 
 `signoff run signoff/espalto.toml` on commit ff2f160, 2026-12-23, on the 8-core build machine.
 Every figure is from the schematic. The table below is copied unchanged from the run's
