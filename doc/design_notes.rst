@@ -215,6 +215,13 @@ With the three-flop counter, ``signoff sim signoff/espalto.toml chop --corner ff
 cint_on_min_v 1.9794 V (vdd 1.98 V) in both samples (seeds 1 and 2). The offset read -0.37
 and 3.84 uV and the ripple reduction 72.1 and 72.5 dB.
 
+On the two-flop counter the chop bench at the crossing corner ff_hot_rc (ff, 1.98 V, 85 C,
+high resistance and capacitance) dropped cint_on for about 1.5 ns at a clk edge, in both
+samples, with no input of the second flop moving (``runs/crossings.md``). It is the same
+kind of flip. On the three-flop counter both samples there hold cint_on at 1.9795 V from 60
+us on (``signoff sim benches/crossings.toml chop --corner ff_hot_rc --samples 2`` on commit
+874c8e1).
+
 Start-up of the clock gate
 --------------------------
 The kit's latches start from an operating point in which their state is arbitrary, so

@@ -33,8 +33,9 @@ commit 7ec508b, which signs off `signoff/espalto.toml`, `signoff/ripple_range.to
 `signoff/clockgen.toml`, recorded in [runs/signoff.md](runs/signoff.md) with every corner and
 sample. The worst value over the corners and samples that the row names is shown. The rows of
 the two project configurations (ripple-loop range and clock generator) follow the locked rows.
-The offset and ripple rows are judged on CI's fixed draw of 8 samples a corner; other draws of 30
-samples at their worst corners are in [runs/second_draws.md](runs/second_draws.md).
+The offset and ripple rows are judged on CI's fixed draw of 8 samples a corner. Other draws at
+ss_cold, ss_hot and ff_hot, stopped at 24 of their 30 samples, are in
+[runs/second_draws.md](runs/second_draws.md).
 
 | Row | Limit | Worst figure | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|

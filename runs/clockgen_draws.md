@@ -1,5 +1,9 @@
 # Clock generator under mismatch, draws of the chop bench at ss_cold
 
+This draw ran on the clock generator's branch, before the second release's ripple loop and the
+three-flop wake counter were merged. The draws of the merged design, two at ss_cold among them,
+are in `runs/second_draws.md`.
+
 The chop bench ran on one further draw of 30 mismatch samples at ss_cold with
 
     signoff sim signoff/espalto.toml chop --corner ss_cold --samples 30 --seed 11 -j 3 --out build/signoff/draw_11

@@ -15,7 +15,10 @@ four chopper periods in every measurement window, the ripple loop enabled at 80 
 cut from 300 to 200 us, the ripple-range run from 300 to 220 us, the gain run from 200 to 160 us,
 and the wake run from 1550 to 1400 us (power-down from 200 us). At tt, samples 1 and 2 of the chop
 bench gave the same offset to within 1 nV and the gain and wake benches the same figures to the printed
-digits as the longer runs.
+digits as the longer runs. The loop-on ripple reads higher in the shorter run where the ripple
+loop is slow (114 to 162 uV at ff_hot_rc against 1.75 and 25.5 uV, `runs/crossings.md`), because
+its window starts 100 us after the loop is enabled instead of 160 us. The ripple row is then
+judged on the less settled, higher reading.
 
 CPU time of one run on a quiet machine, from `/usr/bin/time` around `signoff sim`, with the plan's
 budget:

@@ -172,4 +172,26 @@ configuration were left as they are, because the wake counter is being worked on
   `signoff/pending`).
 - The chop bench ran 2 samples at each corner, not the 8 that the offset and ripple rows ask
   for at the locked corners.
-- The clockgen bench was not run at these corners.
+- The clockgen bench was not run at these corners in this record. It ran there on the
+  three-flop wake counter, with every row met (`runs/crossings_clockgen.md`).
+
+## ff_hot_rc on the three-flop wake counter
+
+The wake counter was then rebuilt as three flops on alternate tick edges (commit 410f74f,
+`doc/design_notes.rst`). The chop bench at ff_hot_rc was run again on commit 874c8e1, which also
+has the shorter chop run (200 us, ripple loop on at 80 us, four-period windows):
+
+    signoff sim benches/crossings.toml chop --corner ff_hot_rc --samples 2 -j 2 --out build/draws/xc_ff_hot_rc
+
+| Sample | tick_count | cint_on_min_v (V) | output_cm_v (V) | offset_uv (uV) | ripple_off_mv (mV) | ripple_on (uV) | ripple_reduction_db (dB) | rrl_settle_us (us) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 28 | 1.9795 | 0.933 | -0.39 | 44.5 | 114 | 51.8 | 67.2 |
+| 2 | 28 | 1.9795 | 0.954 | 4.35 | 52.0 | 162 | 50.1 | 70.8 |
+
+The figures are those that `python3 runs/draw_table.py build/draws/xc_ff_hot_rc` prints, rounded.
+
+Both samples count the 28 ticks that the shorter run holds and keep cint_on within 1 mV of VDD
+from 60 us on, so the case is mended. The ripple loop at this corner is the slowest of all
+(9.24 kHz in rrl_unit), and the 120 us of loop-on time of the shorter run leaves 114 to 162 uV
+of loop-on ripple, against 1.75 and 25.5 uV after 200 us in the longer run above. Both readings
+meet the ripple row.
