@@ -34,8 +34,8 @@ sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Sign off every configuration in signoff/, then list what is still open
-# The configurations run side by side, so that the short ones fill the cores that the
-# last long runs of another leave idle. Each log is printed whole when all have ended.
+# The configurations run side by side, so that none waits for another to end. Each log
+# is printed whole when all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: netlists

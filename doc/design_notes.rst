@@ -222,6 +222,11 @@ kind of flip. On the three-flop counter both samples there hold cint_on at 1.979
 us on (``signoff sim benches/crossings.toml chop --corner ff_hot_rc --samples 2`` on commit
 874c8e1).
 
+The three-flop counter is not yet free of such flips in the whole circuit. In a draw of 24
+samples at ff_hot (seed 14, ``runs/second_draws.md``), sample 21 read cint_on_min_v
+-0.0026 V at 137.5 us, a clk edge, and its integrator took 82 us to settle. Its cause has not
+been found, and the case is open in ``signoff/pending``.
+
 Start-up of the clock gate
 --------------------------
 The kit's latches start from an operating point in which their state is arbitrary, so
