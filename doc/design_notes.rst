@@ -222,10 +222,16 @@ kind of flip. On the three-flop counter both samples there hold cint_on at 1.979
 us on (``signoff sim benches/crossings.toml chop --corner ff_hot_rc --samples 2`` on commit
 874c8e1).
 
-The three-flop counter is not yet free of such flips in the whole circuit. In a draw of 24
-samples at ff_hot (seed 14, ``runs/second_draws.md``), sample 21 read cint_on_min_v
--0.0026 V at 137.5 us, a clk edge, and its integrator took 82 us to settle. Its cause has not
-been found, and the case is open in ``signoff/pending``.
+In a draw of 24 samples at ff_hot (seed 14, ``runs/second_draws.md``), sample 21 read
+cint_on_min_v -0.0026 V at 137.5 us, a clk edge, and its integrator took 82 us to settle.
+Its deck, rerun by hand with the counter's nets saved, shows cint_on and the first flop
+falling together at 135.003 us and again at 155.003 us, with pd_b high and both D inputs
+high. ngspice took one step of 2.15 ns across the rising tick edge there, and tick, ph1 and
+ph2 all switched inside it. The whole-circuit configurations ran with ngspice's default
+charge tolerance of 1e-14 C, at which the few-fF nodes of the extracted kit cells do not
+limit the step, while the clock-generator bench had always set 1e-16 C. With 1e-15 C the
+same deck holds cint_on at 1.979 V and settles in 22 us. Every whole-circuit configuration
+now sets ``chgtol=1e-15`` (``runs/convergence.md``).
 
 Start-up of the clock gate
 --------------------------
