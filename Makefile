@@ -8,7 +8,7 @@ PYTHON ?= python3
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all netlists test typical sim signoff check pending clean
+.PHONY: all netlists layout test typical sim signoff check pending clean
 
 all: netlists
 
@@ -20,6 +20,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Draw the input stage with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/espalto_input_stage.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/espalto_input_stage.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/espalto_input_stage.log 2>&1 \
+		|| { tail -20 build/layout/espalto_input_stage.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	@grep 'espalto_input_stage:' build/layout/espalto_input_stage.log
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -38,7 +51,7 @@ sim: netlists
 # is printed whole when all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	@mkdir -p build/logs && rm -f build/logs/*.log build/logs/*.rc
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

@@ -431,31 +431,6 @@ C {lab_pin.sym} 4090 880 0 0 {name=l53 sig_type=std_logic lab=pd}
 N 4130 880 4130 910 {}
 N 4130 910 4130 1200 {}
 T {pulls m to vss} 4140 920 0 0 0.2 0.2 {}
-C {capa.sym} 1230 250 0 0 {name=Cw_gp value=20f}
-C {lab_pin.sym} 1230 280 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {wire load estimate} 1300 245 0 0 0.2 0.2 {}
-C {capa.sym} 1160 150 2 0 {name=Cw_gn value=20f}
-C {lab_pin.sym} 1160 120 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {wire load estimate} 1175 125 0 0 0.2 0.2 {}
-C {capa.sym} 1520 350 0 0 {name=Cw_foldp value=30f}
-C {lab_pin.sym} 1520 380 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {wire load estimate,
-fold node reaches the RRL} 1390 400 0 0 0.2 0.2 {}
-C {capa.sym} 2680 350 0 1 {name=Cw_foldn value=30f}
-C {lab_pin.sym} 2680 380 0 1 {name=l57 sig_type=std_logic lab=vss}
-T {wire load estimate} 2700 400 0 0 0.2 0.2 {}
-C {capa.sym} 1300 670 0 1 {name=Cw_o1p value=15f}
-C {lab_pin.sym} 1300 700 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {wire load estimate} 1190 715 0 0 0.2 0.2 {}
-C {capa.sym} 2900 670 0 0 {name=Cw_o1n value=15f}
-C {lab_pin.sym} 2900 700 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {wire load estimate} 2915 715 0 0 0.2 0.2 {}
-C {capa.sym} 4120 520 0 0 {name=Cw_mp value=20f}
-C {lab_pin.sym} 4120 550 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {wire load estimate} 4135 455 0 0 0.2 0.2 {}
-C {capa.sym} 4060 780 0 1 {name=Cw_mn value=20f}
-C {lab_pin.sym} 4060 810 0 1 {name=l61 sig_type=std_logic lab=vss}
-T {wire load estimate} 3960 830 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1900 220 0 0 {name=l62 sig_type=std_logic lab=gp}
 C {lab_wire.sym} 2300 180 0 0 {name=l63 sig_type=std_logic lab=gn}
 C {lab_wire.sym} 2100 450 0 0 {name=l64 sig_type=std_logic lab=tail}
