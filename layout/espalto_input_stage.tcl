@@ -170,16 +170,16 @@ lappend rows [dict create name tail device sky130_fd_pr__nfet_01v8 type n \
     gates [list [list vss 0] [list vss 5]] \
     ring vss ring_x 4.44]
 
-# NMOS cascodes MQ1 | MQ2
-set fingers [split_fingers 2 1.36]
+# NMOS cascodes MQ1 | MQ2, dummies at both ends
+set fingers [split_fingers 4 1.36]
 lappend rows [dict create name cascode_n device sky130_fd_pr__nfet_01v8 type n \
-    params {w 4 l 0.5 nf 2 doverlap 0} w 4 l 0.5 \
+    params {w 4 l 0.5 nf 4 doverlap 0} w 4 l 0.5 \
     contacts [split_contacts $fingers 0.395] \
-    sd {o1p kp kn o1n} \
+    sd {vss vss o1p kp kn o1n vss vss} \
     pads $fingers \
-    bars [list [list vcn 0 1 0.0]] \
-    gates {} \
-    ring vss ring_x 1.645]
+    bars [list [list vcn 1 2 0.0]] \
+    gates [list [list vss 0] [list vss 3]] \
+    ring vss ring_x 3.005]
 
 # CH2 NMOS switches MD1N MD4N | MD3N MD2N
 set fingers [split_fingers 4 1.05]
@@ -222,7 +222,7 @@ set channels {
     {{vss sp gp gn sn} {gn gp tail}}
     {{vss tail foldn foldp} {gp gn tail}}
     {{vss tail foldp foldn} {vbn vss}}
-    {{vss tail} {vcn}}
+    {{vss tail} {vcn vss}}
     {{vss o1p kp kn o1n} {ph1 ph2}}
     {{vss o1p mp mn o1n} {pd}}
     {{vss o1p mp mn o1n} {vbn vcmfb vss}}
