@@ -35,14 +35,18 @@ proc via2 {x y} {
 }
 
 # Trunk columns of m3, mirrored about the centre line
+# Each chopper phase gets a trunk on both sides, because a single trunk beside the
+# centre couples more to one summing node than to its mirror and leaves an offset.
 set trunk_x [dict create]
-foreach {net column} {
-    tail 0  ph1 -1  ph2 1  ph1_b -2  ph2_b 2  vbn -3  vcmfb 3
-    vbp -4  vcp 4  vcn -5  pd 5  gp -6  gn 6  sp -7  sn 7
-    foldp -8  foldn 8  o1p -9  o1n 9  mp -10  mn 10  kp -11  kn 11
-    vdd -12  vss 12
+foreach {net columns} {
+    tail 0  ph1 {-1 1}  ph2 {-2 2}  ph1_b {-3 3}  ph2_b {-4 4}  vbn -5  vcmfb 5
+    vbp -6  vcp 6  vcn -7  pd 7  gp -8  gn 8  sp -9  sn 9
+    foldp -10  foldn 10  o1p -11  o1n 11  mp -12  mn 12  kp -13  kn 13
+    vdd -14  vss 14
 } {
-    dict set trunk_x $net [expr {0.8 * $column}]
+    set xs {}
+    foreach column $columns {lappend xs [expr {0.8 * $column}]}
+    dict set trunk_x $net $xs
 }
 
 # Device rows, top to bottom
@@ -213,18 +217,20 @@ lappend rows [dict create name sink device sky130_fd_pr__nfet_01v8 type n \
 
 # Channel tracks, top to bottom. The upper group takes the S/D and ring
 # risers of the row above, the lower group the gate risers of the row below.
+# A supply track ends each upper group above a clock track, because the clock would
+# otherwise lie next to one of a pair of signal tracks and couple to it alone.
 set channels {
     {{} {vbp vdd}}
     {{vdd foldp foldn} {vcp}}
-    {{vdd foldp foldn o1p o1n} {ph1_b ph2_b}}
-    {{vdd o1p mp mn o1n} {ph1_b ph2_b}}
-    {{vdd sp gp gn sn} {ph1 ph2}}
-    {{vss sp gp gn sn} {gn gp tail}}
+    {{foldp foldn o1p o1n vdd} {ph1_b ph2_b}}
+    {{o1p mp mn o1n vdd} {ph1_b ph2_b}}
+    {{sp gp gn sn vdd} {ph1 ph2}}
+    {{sp gp gn sn vss} {gn gp tail}}
     {{vss tail foldn foldp} {gp gn tail}}
     {{vss tail foldp foldn} {vbn vss}}
     {{vss tail} {vcn vss}}
-    {{vss o1p kp kn o1n} {ph1 ph2}}
-    {{vss o1p mp mn o1n} {pd}}
+    {{o1p kp kn o1n vss} {ph1 ph2}}
+    {{o1p mp mn o1n vss} {pd}}
     {{vss o1p mp mn o1n} {vbn vcmfb vss}}
     {{vss kp kn} {}}
 }
@@ -335,12 +341,11 @@ set trunk_span [dict create]
 dict for {key xs} $track_span {
     lassign $key index group net
     set ty [dict get $track_y $index $group $net]
-    set tx [dict get $trunk_x $net]
-    lappend xs $tx
-    set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.18, $tx - 0.2)}]
-    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.18, $tx + 0.2)}]
+    set txs [dict get $trunk_x $net]
+    set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.18, [tcl::mathfunc::min {*}$txs] - 0.2)}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.18, [tcl::mathfunc::max {*}$txs] + 0.2)}]
     rect m2 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
-    via2 $tx $ty
+    foreach tx $txs {via2 $tx $ty}
     dict lappend trunk_span $net $ty
 }
 
@@ -348,15 +353,16 @@ dict for {key xs} $track_span {
 set ports {vdd vss sp sn ph1 ph1_b ph2 ph2_b pd vbn vbp vcn vcp vcmfb foldp foldn mp mn}
 set y_top [expr {$channel_margin}]
 dict for {net ys} $trunk_span {
-    set tx [dict get $trunk_x $net]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     if {$net in $ports} {set y2 $y_top}
-    rect m3 [expr {$tx - 0.2}] $y1 [expr {$tx + 0.2}] $y2
+    foreach tx [dict get $trunk_x $net] {
+        rect m3 [expr {$tx - 0.2}] $y1 [expr {$tx + 0.2}] $y2
+    }
 }
 set index 1
 foreach net $ports {
-    set tx [dict get $trunk_x $net]
+    set tx [lindex [dict get $trunk_x $net] 0]
     box values [um [expr {$tx - 0.2}]] [um [expr {$y_top - 0.4}]] [um [expr {$tx + 0.2}]] [um $y_top]
     label $net n metal3
     port make $index
