@@ -485,3 +485,43 @@ sample's fold sources, tail and sinks ask of the CMFB sinks (a .op of the noise 
 tt, commit 03b079a). Mirror mismatch of 2 to 3 uA a side gives the observed 20 to 40 mV each way.
 A second gain stage in the CMFB would remove it. Until then the converter's input range must
 take VDD/2 plus or minus 70 mV.
+
+Cascode pair without end dummies
+--------------------------------
+The first draw of the input stage placed the NMOS cascodes MQ1 and MQ2 as a bare pair of
+fingers, while the tail, fold-source and sink arrays had a dummy at each end. The outer
+finger of each cascode then saw a different poly and diffusion neighbourhood from its
+inner side. The MQ row now has four fingers, a dummy with gate, source and drain on vss at
+each end and MQ1 and MQ2 in the middle. DRC and LVS of ``signoff/input_stage.toml`` pass on
+it, since the shorted dummies are dropped before the match.
+
+CMFB sinks drawn as narrow fingers
+----------------------------------
+The drawn sink row interdigitates MR1 and MR2 with MS1 and MS2, so each MR is five parallel
+1.6 um fingers where the schematic has one 8 um device (nf = 1). LVS merges the fingers and
+passes, but the narrow fingers carry less current at the same gate voltage. At tt the CMFB
+loop sets vcmfb to 0.7524 V on the extracted stage against 0.7333 V on the schematic, and
+the schematic with nf = 5 on MR1 and MR2 reads 0.7522 V (``.op`` of the noise bench's deck).
+The CMFB loop absorbs the difference in the whole circuit. The offset bench of
+``signoff/input_stage.toml`` holds vcmfb at the extracted value, the one that the whole
+circuit sets around the drawn stage.
+
+Clock trunks beside one summing node
+------------------------------------
+In the first draw each chopper phase had one m3 trunk next to the centre line (ph1 left,
+ph2 right), and each clock track lay next to the last signal track of the channel above
+it. The layout was mirrored geometrically, but with ph1 and ph2 exchanged, which is not
+the chopper's electrical symmetry. In the extraction ph1 coupled 0.86 fF to gp and 0.44 fF
+to gn, and ph2 the reverse. Every phase edge then kicked the pair's gates differentially,
+and CH2 demodulated the kicks to a DC offset and a ripple that the ripple loop cannot
+remove. The chop bench at tt read 2.7 to 21.5 uV of offset in all eight samples (against
+-7.7 to 9.7 uV with the schematic stage), a loop-on ripple of 45 to 63 uV, and 13.4 dB of
+ripple reduction on sample 5, whose loop-off ripple is only 0.27 mV.
+
+Each phase (ph1, ph2, ph1_b, ph2_b) now has a trunk on both sides of the centre line, and
+a vdd or vss track closes every channel group that lies above a clock track. Each clock
+couples to the two nets of a pair within 0.03 fF, the offset at tt reads -7.1 to 11.4 uV,
+the loop-on ripple 6.5 to 19 uV, and the least ripple reduction 32.0 dB on sample 5. The
+offset bench of ``signoff/input_stage.toml`` is a DC sweep with the choppers held, so it
+sees no coupling capacitance and read the same -0.015 uV at tt before and after the
+change. Only a transient with the choppers running can show this error.

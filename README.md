@@ -101,7 +101,7 @@ held at sp and sn.
 ## Using this repository
 
 You need the tools that the project's checks run on: `signoff` (the project's sign-off command,
-installed on the build machine), ngspice, xschem, GNU make, Python 3 with numpy, scipy and
+installed on the build machine), ngspice, xschem, Magic, GNU make, Python 3 with numpy, scipy and
 pytest, and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the sign-off: its last line says
 SIGNOFF PASS, OPEN, PARTIAL or FAIL, and only SIGNOFF PASS is signed off. Every row that is not
 met yet, and every part of the specification not yet built, is listed in `signoff/pending`,
@@ -123,6 +123,7 @@ one corner, for example `make sim BENCH=chop CORNER=ss_cold`.
 |---|---|
 | xschem/ | leaf cells and their symbols |
 | spice/ | the clock generator (kit standard cells, simulated from their extracted layout) and the top level `espalto_core`, which includes it |
+| layout/ | the Magic script that draws the input stage with the kit's device generators |
 | benches/ | ngspice testbenches; `clockgen.sp` is the clock generator's bench in `signoff/clockgen.toml`, and `rrl_unit.sp` is a block bench, run outside CI with `signoff sim benches/blocks.toml rrl_unit --corner CORNER` |
 | espalto/ | measurement code that the benches' post scripts run |
 | tests/ | pytest tests of the measurement code, inputs in tests/cases/ |
@@ -138,5 +139,7 @@ cells with wire loads, static gate latches and a wake counter on alternate tick 
 corner (`signoff/ripple_range.toml`), the input stage's sinks and fold sources were lengthened for
 noise, and its schematic is redrawn with wires. The results table above is this release's run on
 the schematic. The crossing corners are in `runs/crossings.md` and `runs/crossings_clockgen.md`.
-The input stage is not drawn yet, so the offset and noise rows are judged on its schematic. The
-drawn input stage, CI's time and everything of the third release are listed in `signoff/pending`.
+The input stage is now drawn (`layout/espalto_input_stage.tcl`, built by `make layout`) and
+signed off alone in `signoff/input_stage.toml`, and every whole-circuit bench simulates its
+C-only extraction. The results table above is still the run on the schematic. CI's time and
+everything of the third release are listed in `signoff/pending`.
