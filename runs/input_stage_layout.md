@@ -68,8 +68,8 @@ whole circuit and `signoff/ripple_range.toml` were not run on the extracted stag
 
 ## Runs that led to the layout
 
-The layouts of commits 81ea103 and e1c7e47 passed the same DRC, LVS and offset row.
-The first draw (the layout of commit e1c7e47) had one m3 trunk for each chopper phase next
+The layouts of commits 81ea103 and e1c7e47 also passed DRC, LVS and the offset row. 
+The layout of commit e1c7e47 had one m3 trunk for each chopper phase next
 to the centre line, and clock tracks next to one net of each signal pair. Its chop run at tt
 (`build/sim/chop_tt`) read 2.75 to 21.51 uV of offset, 45 to 63 uV of loop-on ripple, and
 missed the ripple row with 13.44 dB at sample 5. Its noise run read 28.224 nV/rtHz. For
