@@ -63,12 +63,18 @@ are their schematics.
 
 The eight samples read -7.09 to 11.39 uV of offset and 6.5 to 19.1 uV of loop-on ripple.
 Sample 5 has only 0.26 mV of loop-off ripple, and its ripple-loop overshoot reads 17.0%
-because the integrator's step is that small. The ss_cold, ss_hot and ff_hot corners of the
-whole circuit and `signoff/ripple_range.toml` were not run on the extracted stage.
+because the integrator's step is that small. The ripple-range bench, which also takes the extracted stage, was run once at tt.
+
+    signoff sim signoff/ripple_range.toml ripple_range --corner tt -j 2 --out build/sim/ripple_range_tt
+
+With 10 mV of emulated pair offset in either sign it read 81.79 dB of ripple reduction at
+least and 0.98 uV of offset at most, so both of its rows were met at tt. The ss_cold, ss_hot
+and ff_hot corners were not run on the extracted stage, neither for the whole circuit nor for
+the ripple-range bench.
 
 ## Runs that led to the layout
 
-The layouts of commits 81ea103 and e1c7e47 also passed DRC, LVS and the offset row. 
+The layouts of commits 81ea103 and e1c7e47 also passed DRC, LVS and the offset row.
 The layout of commit e1c7e47 had one m3 trunk for each chopper phase next
 to the centre line, and clock tracks next to one net of each signal pair. Its chop run at tt
 (`build/sim/chop_tt`) read 2.75 to 21.51 uV of offset, 45 to 63 uV of loop-on ripple, and
