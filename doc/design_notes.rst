@@ -502,7 +502,8 @@ The drawn sink row interdigitates MR1 and MR2 with MS1 and MS2, so each MR is fi
 passes, but the narrow fingers carry less current at the same gate voltage. At tt the CMFB
 loop sets vcmfb to 0.7524 V on the extracted stage against 0.7333 V on the schematic, and
 the schematic with nf = 5 on MR1 and MR2 reads 0.7522 V (``.op`` of the noise bench's deck).
-The CMFB loop absorbs the difference in the whole circuit. The offset bench of
+The CMFB loop absorbs the difference in the whole circuit. The schematic now has nf = 5 on
+MR1 and MR2, so that its simulation matches the drawn sinks. The offset bench of
 ``signoff/input_stage.toml`` holds vcmfb at the extracted value, the one that the whole
 circuit sets around the drawn stage.
 

@@ -269,7 +269,7 @@ C {lab_pin.sym} 2640 930 0 1 {name=l31 sig_type=std_logic lab=vbn}
 N 2600 930 2600 960 {}
 N 2600 960 2600 1200 {}
 T {fixed sink 1.4 uA} 2470 975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 930 0 0 {name=MR1 W=8 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1820 930 0 0 {name=MR1 W=8 L=4 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -280,8 +280,9 @@ N 1840 960 1840 1200 {}
 T {CMFB sink, twice the CMFB mirror
 diode, 0 to 20 uA covers the
 mirror mismatch, L 4 um cuts
-its flicker noise 16 times} 1850 975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 930 0 1 {name=MR2 W=8 L=4 nf=1 mult=1
+its flicker noise 16 times,
+five fingers as drawn} 1850 975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 930 0 1 {name=MR2 W=8 L=4 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

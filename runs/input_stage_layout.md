@@ -100,4 +100,5 @@ sn 24.4 fF), from the different neighbours of the first and last track of each c
 An `.op` of the noise bench's deck at tt gives the bias voltages that the offset bench holds.
 vcmfb is 0.7524 V with the extracted stage and 0.7333 V with its schematic, because each MR
 is drawn as five parallel 1.6 um fingers where the schematic has one 8 um device. The
-schematic with nf = 5 on MR1 and MR2 gives 0.7522 V.
+schematic with nf = 5 on MR1 and MR2 gives 0.7522 V, and the schematic has carried nf = 5 since
+this record was written.
