@@ -33,7 +33,7 @@ xchopheldb chop_reset_b chop_held vss vss vdd vdd chop_held_b sky130_fd_sc_hd__n
 xchopgate clk_buf chop_held vss vss vdd vdd clk_chop sky130_fd_sc_hd__and2_1
 
 * gate the tick clock on pd alone
-* Drive 2 because the gate feeds the tick port directly as well as both flops.
+* Drive 2 because the gate feeds the tick port.
 xtickset pd_b clk_low vss vss vdd vdd tick_set_b sky130_fd_sc_hd__nand2_1
 xtickreset tick_set_b clk_low vss vss vdd vdd tick_reset_b sky130_fd_sc_hd__nand2_1
 xtickheld tick_set_b tick_held_b vss vss vdd vdd tick_held sky130_fd_sc_hd__nand2_1
@@ -41,19 +41,18 @@ xtickheldb tick_reset_b tick_held vss vss vdd vdd tick_held_b sky130_fd_sc_hd__n
 xtickgate clk_buf tick_held vss vss vdd vdd tick sky130_fd_sc_hd__and2_2
 
 * delay the chopper clock for the non-overlap
-* Six clkdlybuf4s50 cells give a gap of about 2 ns, several times the skew of the phase
-* drivers. A longer gap lets o1 and the current-buffer outputs float and slew while both
-* choppers are open. dlygate4sd3 is avoided because its models leak 18 nA per cell at
-* ss and -40 C. The inverter halfway makes every edge cross half the chain rising and
-* half falling, so both gaps match.
+* Four clkdlybuf4s50 cells give a gap of 1.5 ns at ff_hot and 2.2 to 3.7 ns at the
+* other corners, several times the skew of the phase drivers. A longer gap lets o1 and the
+* current-buffer outputs float and slew while both choppers are open, and every cell
+* of the chain adds time steps at each clock edge. dlygate4sd3 is avoided because its
+* models leak 18 nA per cell at ss and -40 C. The inverter halfway makes every edge
+* cross half the chain rising and half falling, so both gaps match.
 xdelay1 clk_chop vss vss vdd vdd delay1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay2 delay1 vss vss vdd vdd delay2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay3 delay2 vss vss vdd vdd delay3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelayinv1 delay3 vss vss vdd vdd delay_mid_b sky130_fd_sc_hd__inv_1
-xdelay4 delay_mid_b vss vss vdd vdd delay4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay5 delay4 vss vss vdd vdd delay5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay6 delay5 vss vss vdd vdd delay6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelayinv2 delay6 vss vss vdd vdd chop_delayed sky130_fd_sc_hd__inv_1
+xdelayinv1 delay2 vss vss vdd vdd delay_mid_b sky130_fd_sc_hd__inv_1
+xdelay3 delay_mid_b vss vss vdd vdd delay3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay4 delay3 vss vss vdd vdd delay4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelayinv2 delay4 vss vss vdd vdd chop_delayed sky130_fd_sc_hd__inv_1
 
 * decode the phases
 * ph2 needs the clock and its delayed copy both high, ph1 both low, so each phase
@@ -69,15 +68,23 @@ xph1inv straight vss vss vdd vdd ph1_b sky130_fd_sc_hd__inv_2
 xph2inv crossed_n vss vss vdd vdd ph2 sky130_fd_sc_hd__inv_2
 xph2buf crossed_n vss vss vdd vdd ph2_b sky130_fd_sc_hd__buf_2
 
+* stop the counter clock high after wake
+* cint_on rises just after a rising tick edge and falls only in power-down, while the
+* flops are held in reset and tick is stopped low, so the or2 cannot cut a pulse. From
+* wake until the next power-down no flop then sees an edge. cint_on takes input A, whose
+* pfet sits next to vdd, so once it is high no node of the or2 follows tick. The
+* clock generator bench at ff_hot depends on this choice (doc/design_notes.rst).
+xwakeclk cint_on tick vss vss vdd vdd wake_clock sky130_fd_sc_hd__or2_1
+
 * count two ticks after wake
 * The flops take alternate tick edges, so no flop holds a new D through an edge that
 * must not move it. With two rising-edge flops, ngspice let cint_on through at the
 * tick fall at ff_hot, half a tick early (doc/design_notes.rst).
 * pd_b serves as the first flop's data to avoid a tie cell. dfrbp_2 gives both
 * polarities of cint_on with drive 2.
-xwake1 tick pd_b pd_b vss vss vdd vdd wake_first sky130_fd_sc_hd__dfrtp_1
-xwake2 tick wake_first pd_b vss vss vdd vdd wake_second sky130_fd_sc_hd__dfrtn_1
-xwake3 tick wake_second pd_b vss vss vdd vdd cint_on cint_on_b sky130_fd_sc_hd__dfrbp_2
+xwake1 wake_clock pd_b pd_b vss vss vdd vdd wake_first sky130_fd_sc_hd__dfrtp_1
+xwake2 wake_clock wake_first pd_b vss vss vdd vdd wake_second sky130_fd_sc_hd__dfrtn_1
+xwake3 wake_clock wake_second pd_b vss vss vdd vdd cint_on cint_on_b sky130_fd_sc_hd__dfrbp_2
 
 * decode the integrator reset
 * int_rst = !(pd | chop_en & rrl_en) is one a21oi, so pd always wins.
@@ -106,13 +113,13 @@ Cw_tick_held tick_held vss 5f
 Cw_tick_held_b tick_held_b vss 5f
 Cw_clk_chop clk_chop vss 10f
 Cw_tick tick vss 20f
+* wake_clock runs from the or2 to the three counter flops
+Cw_wake_clock wake_clock vss 10f
 Cw_delay1 delay1 vss 5f
 Cw_delay2 delay2 vss 5f
-Cw_delay3 delay3 vss 5f
 Cw_delay_mid_b delay_mid_b vss 5f
+Cw_delay3 delay3 vss 5f
 Cw_delay4 delay4 vss 5f
-Cw_delay5 delay5 vss 5f
-Cw_delay6 delay6 vss 5f
 Cw_chop_delayed chop_delayed vss 10f
 Cw_straight straight vss 5f
 Cw_crossed_n crossed_n vss 5f
