@@ -72,8 +72,7 @@ xph2buf crossed_n vss vss vdd vdd ph2_b sky130_fd_sc_hd__buf_2
 * cint_on rises just after a rising tick edge and falls only in power-down, while the
 * flops are held in reset and tick is stopped low, so the or2 cannot cut a pulse. From
 * wake until the next power-down no flop then sees an edge. cint_on takes input A, whose
-* pfet sits next to vdd, so once it is high no node of the or2 follows tick. The
-* clock generator bench at ff_hot depends on this choice (doc/design_notes.rst).
+* pfet sits next to vdd, so once it is high no node of the or2 follows tick.
 xwakeclk cint_on tick vss vss vdd vdd wake_clock sky130_fd_sc_hd__or2_1
 
 * count two ticks after wake
@@ -82,9 +81,11 @@ xwakeclk cint_on tick vss vss vdd vdd wake_clock sky130_fd_sc_hd__or2_1
 * tick fall at ff_hot, half a tick early (doc/design_notes.rst).
 * pd_b serves as the first flop's data to avoid a tie cell. dfrbp_2 gives both
 * polarities of cint_on with drive 2.
+* The third flop is held in reset until wake_second rises, because at ff_hot ngspice set
+* it with D low in the first tick high phase after wake (doc/design_notes.rst).
 xwake1 wake_clock pd_b pd_b vss vss vdd vdd wake_first sky130_fd_sc_hd__dfrtp_1
 xwake2 wake_clock wake_first pd_b vss vss vdd vdd wake_second sky130_fd_sc_hd__dfrtn_1
-xwake3 wake_clock wake_second pd_b vss vss vdd vdd cint_on cint_on_b sky130_fd_sc_hd__dfrbp_2
+xwake3 wake_clock wake_second wake_second vss vss vdd vdd cint_on cint_on_b sky130_fd_sc_hd__dfrbp_2
 
 * decode the integrator reset
 * int_rst = !(pd | chop_en & rrl_en) is one a21oi, so pd always wins.
