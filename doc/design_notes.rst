@@ -233,6 +233,164 @@ limit the step, while the clock-generator bench had always set 1e-16 C. With 1e-
 same deck holds cint_on at 1.979 V and settles in 22 us. Every whole-circuit configuration
 now sets ``chgtol=1e-15`` (``runs/convergence.md``).
 
+Wake counter clock gated after wake
+-----------------------------------
+After wake the three counter flops kept taking every tick edge, although their states
+cannot change again before the next power-down. In the ff_hot chop deck with seed 140021,
+one step of 2.15 ns across the rising tick edge at 135 us landed the dfrtp_1 and the
+dfrbp_2 at 0 with their D inputs high, and cint_on isolated Cint (``runs/convergence.md``).
+A charge tolerance of 1e-15 C removed that flip, but every edge at a flop was still a
+chance of another one.
+
+The flops are now clocked by wake_clock, the OR of cint_on and tick (an or2_1). cint_on
+rises about 1 ns after a rising tick edge, while tick is still high, so wake_clock stays
+high through the change and no pulse is cut. cint_on falls only in power-down, after pd_b
+has reset the first two flops, and tick is stopped low in power-down, so the fall of
+wake_clock at power-down reaches flops that are already held in reset. From wake to the
+next power-down no flop sees a clock edge, and every latch of the counter holds the value
+at its input. tick itself is not gated and keeps running whenever pd is low.
+
+The chop deck of that sample was rerun by hand with the clock generator of commit 14765ab
+(the counter as given below): the run folder of ``signoff sim signoff/espalto.toml chop
+--corner ff_hot --samples 2 --seed 14`` (sample 140001) with ``.option seed=140021`` and
+only the charge tolerance changed, then the chop post script on its chop.txt. cint_on
+stays high at both tolerances (vdd is 1.98 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol (C)
+     - Accepted steps
+     - CPU time
+     - cint_on_min_v
+     - offset_uv
+     - ripple_on_mv
+     - ripple_reduction_db
+     - rrl_settle_us
+   * - 1e-14 (default)
+     - 7,979
+     - 55 s
+     - 1.9788 V
+     - -4.666
+     - 0.0020
+     - 84.19
+     - 34.1
+   * - 1e-15
+     - 13,033
+     - 77 s
+     - 1.9787 V
+     - -4.652
+     - 0.0009
+     - 91.42
+     - 34.1
+
+The offset of this sample moved from -2.57 uV (``runs/convergence.md``) to -4.65 uV.
+
+Third flop set at the first tick fall at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With tick on input A of the or2, the clock generator bench at ff_hot read
+cint_on_delay_cycles -1. cint_on rose at 48.502 us, 2 ns into the clk fall after the first
+tick, half a tick early, and again after the second wake. The deck rerun by hand with every
+node saved shows the dfrbp_2's closed master latch and its slave go to 1 within one step
+of 0.25 ns (48.50185 to 48.50210 us), with D at 0, the cell's clock high and no input of
+the cell moving. Only the bench clock moved elsewhere in the circuit. The latch held the
+value at its input, so the alternate tick edges of the counter do not guard against this
+kind of flip. With the gated clock a flop that sets early also holds wake_clock high, so
+the count stops there.
+
+A maximum step of 1 ns, or itl4 = 100, in a copy of that deck left the flip in place. The
+same flip came with the four-cell chain and the counter on tick, and with the or2 in
+either input order on the six-cell chain, though the previous clock generator (six cells,
+counter on tick) did not show it in the sign-off of commit 7ec508b. With cint_on on input
+A and the four-cell chain the bench met every row at the four corners (commit 03ab49d),
+but at the crossing corner ff_hot_lv the flip came back after the first wake. The flip is
+numerical, of the kind described under "Kit flops and clock gates in ngspice", and it
+comes and goes with small changes of the deck, so an arrangement that merely avoids it at
+the corners that were run is no fix.
+
+The third flop is therefore held in reset by wake_second instead of pd_b, and takes
+wake_second as its D. Until the tick fall that sets wake_second, its reset devices hold
+both of its latches, so no step can set it in the first high phase of tick after wake. The
+reset is released 2.5 us before the rising edge that sets cint_on, so recovery time is no
+concern. cint_on still falls only in power-down, one flop delay after pd_b resets the
+second flop. In exchange, a flip of the second flop after wake would now clear cint_on
+through the reset, where before only the third flop could. With this counter the clock
+generator bench at ff_hot and ff_hot_lv set cint_on on the second tick after the first
+wake (copies of those decks run to 52 us).
+
+Shorter non-overlap chain
+-------------------------
+Each clkdlybuf4s50 of the non-overlap chain switches its slow inner node at every chopper
+edge, and ngspice takes short steps through it. The chain now has four cells instead of
+six, with the inverter still halfway. ``signoff run signoff/clockgen.toml -j 2`` on commit
+14765ab (the gated counter with the third flop reset by wake_second) gave SIGNOFF PASS with:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nonoverlap_ns
+     - nonoverlap_strict_ns
+     - cint_on after the second tick
+     - iq_pd
+   * - tt
+     - 2.2
+     - 1.4
+     - 1.15 and 1.10 ns
+     - 28.5 nA
+   * - ss_cold
+     - 3.7
+     - 2.5
+     - 2.22 and 2.30 ns
+     - 24.1 nA
+   * - ss_hot
+     - 3.47
+     - 2.39
+     - 1.86 and 1.90 ns
+     - 25.1 nA
+   * - ff_hot
+     - 1.5
+     - 0.9
+     - 0.86 and 0.80 ns
+     - 46.0 nA
+
+With six cells the gaps were 3.2 and 2.48 ns at tt and 2.3 and 1.7 ns at ff_hot. The
+1 ns row at half swing keeps 0.5 ns of margin at ff_hot.
+
+The chop figures of a sample move with these changes, by more than the tolerance study
+of ``runs/convergence.md`` would suggest. The chop deck of tt sample 1 (seed 1), run by
+hand with three clock generators, read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock generator
+     - offset_uv
+     - ripple_off_mv
+     - ripple_on_mv
+     - ripple_reduction_db
+   * - commit 5906762 (six cells, counter on tick)
+     - -1.57
+     - 53.7
+     - 0.0198
+     - 68.7
+   * - gated counter, six cells
+     - 2.62
+     - 15.1
+     - 0.0048
+     - 70.0
+   * - commit 03ab49d (gated counter, four cells)
+     - 1.55
+     - 8.9
+     - 0.0142
+     - 56.0
+
+The loop-off ripple of that sample fell six times, so its ripple reduction reads 13 dB
+lower although the ripple left with the loop on is lower too. The offset and ripple rows
+were rerun at tt only (``signoff sim signoff/espalto.toml chop --corner tt``), where they
+are met, and not yet at the other corners, where the ripple row's margin was smallest
+(49.98 dB at ss_hot sample 6 on commit 7ec508b).
+
 Start-up of the clock gate
 --------------------------
 The kit's latches start from an operating point in which their state is arbitrary, so

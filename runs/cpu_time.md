@@ -1,5 +1,33 @@
 # CPU time of the benches
 
+## Gated wake counter and four-cell chain
+
+The wake counter's clock is held high once cint_on is high, and the non-overlap chain has four
+clkdlybuf4s50 cells instead of six (`doc/design_notes.rst`). Both cut the nodes that switch at
+each chopper edge. Each deck below ran by hand in a copy of signoff's run folder, with
+`SPICE_USERINIT_DIR` set to the run's `spice/` folder and `rusage all` added after the `tran`
+line, two runs at a time while other jobs shared the 8-core machine. The chop deck is tt sample
+1 (seed 1) of `signoff sim signoff/espalto.toml chop --corner tt` on commit 03ab49d, and its
+earlier form is the same deck with the clock generator of commit 5906762 put back. The clock
+generator deck is that of `signoff sim signoff/clockgen.toml clockgen --corner tt` on each
+commit. Both configurations keep their tolerances (`method=gear`, chgtol 1e-15 for the whole
+circuit and 1e-16 in the clock generator bench).
+
+| Bench | Commit | CPU time | Accepted time points | Rejected time points | Newton iterations |
+|---|---|---|---|---|---|
+| chop, 200 us, tt sample 1 | 5906762 | 115.6 s | 16,915 | 6,590 | 93,599 |
+| chop, 200 us, tt sample 1 | 03ab49d | 88.4 s | 13,985 | 5,218 | 76,777 |
+| clockgen, 155 us, tt | 5906762 | 92.8 s | 43,999 | 6,227 | 127,828 |
+| clockgen, 155 us, tt | 03ab49d | 77.8 s | 41,915 | 5,124 | 116,802 |
+
+The chop run takes 24% less CPU time and 17% fewer accepted steps, and the clock generator bench
+16% less CPU time and 5% fewer steps. The whole chop bench at tt (8 samples, `-j 2`) took 770 s
+of user time on commit 03ab49d, about 96 s a sample with signoff's own work, and `signoff sim
+signoff/clockgen.toml clockgen --corner tt -j 1` took 93 s on commit 5906762. The ff_hot chop
+deck of seed 140021 took 77 s at chgtol 1e-15 with 13,033 accepted steps on commit 14765ab,
+against 105 s and 16,323 steps with the clock generator of commit 5fbd09e
+(`runs/convergence.md`).
+
 ## Second release
 
 The clock generator is now simulated from the kit's extracted cells with Gear integration, and
