@@ -15,14 +15,12 @@ vrrl rrl_en 0 pwl(0 0 80u 0 80.005u {vdd})
 
 * Emulate a pair offset of offset_mv, which each row sets to +10 and -10, by a current from foldp
 * into foldn. An offset Vos moves each pair drain current by gm1 Vos / 2, so the source
-* carries gm1 Vos / 2, with gm1 of one pair device at the corner's operating point. The
-* gm1 values are from the operating point of the noise bench, signoff sim
-* signoff/espalto.toml noise --schematic on commit 6fc5376 at each corner: 0.775 mS at
-* tt, 0.878 mS at ss_cold, 0.679 mS at ss_hot and 0.689 mS at ff_hot. 10 mV is then
-* 3.9, 4.4, 3.4 and 3.4 uA. The corner is told apart by its temperature and supply.
-.param gm1_tt = 0.775m gm1_ss_cold = 0.878m gm1_ss_hot = 0.679m gm1_ff_hot = 0.689m
-boffset xcore.foldp xcore.foldn i = {offset_mv * 1e-3 / 2} *
-+ (temper < 0 ? {gm1_ss_cold} : (temper < 50 ? {gm1_tt} : ({vdd} > 1.8 ? {gm1_ff_hot} : {gm1_ss_hot})))
+* carries gm1_pair Vos / 2, with gm1_pair the gm of one pair device at the corner's operating
+* point, given by each corner of signoff/ripple_range.toml. Those values are from the operating
+* point of the noise bench, signoff sim signoff/espalto.toml noise --schematic on commit 6fc5376
+* at each corner: 0.775 mS at tt, 0.878 mS at ss_cold, 0.679 mS at ss_hot and 0.689 mS at
+* ff_hot. 10 mV is then 3.9, 4.4, 3.4 and 3.4 uA.
+boffset xcore.foldp xcore.foldn i = {offset_mv * 1e-3 / 2 * gm1_pair}
 
 .control
 set num_threads=1
