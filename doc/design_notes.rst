@@ -596,6 +596,28 @@ those readings come from the clock generator, not from the loop's margin. In att
 (commit bcedad6) no sample met such a glitch, and the figure read under 0.02% in all 32
 samples.
 
+On the drawn stage, before the clock generator's gated wake counter and four-cell chain
+(``runs/input_stage_layout.md``), tt sample 5 read 17.0%. Its loop-off ripple was only
+0.26 mV, so the integrator's step was under the figure's 1 mV floor and the 17.0% is an
+excursion of 0.17 mV past the final value, not the response of a loop with a small phase
+margin: every sample with a step of several millivolts read under 0.04% in the same run.
+That run's waveforms no longer exist, so the excursion was not examined further. The floor
+of 1 mV was left as it is. With the current clock generator the eight tt samples read
+0.011 to 0.033% (``signoff sim signoff/espalto.toml chop --corner tt -j 2`` on commit 19f8895,
+lowest loop-off ripple 1.13 mV).
+
+In the second draws of commit 19f8895 (``runs/second_draws.md``) two ss_cold samples of seed
+12 read 101% (sample 10) and 157% (sample 25). Their loop-off ripple is 0.28 and 0.10 mV, so
+their integrator steps are 0.17 and 0.07 mV. In both, the one-period average of the
+integrator output jumps by 1.2 and 1.6 mV in the first period after rrl_en rises, with the
+same sign in both, and then decays to its final value without ringing, in 20 to 30 us. The
+figure takes that jump against the 1 mV floor. A jump of that sign in a sample whose step is
+larger than the jump reads as no overshoot at all, which is why the other 118 samples read
+under 0.13%. The jump is not the loop's margin; its source is not found yet. The release of
+the integrators' reset switches (a native nfet_03v3_nvt of L = 0.5 um beside a pfet_01v8 of
+L = 0.15 um, whose channel charges do not cancel) is the first suspect. It stays open in
+``signoff/pending`` (``rrl_overshoot_small_step``).
+
 Noise margin at ss_hot
 ----------------------
 The noise row read 34.55 nV/rtHz at ss_hot (commit 3a438dc), against 33 nV/rtHz wanted

@@ -49,7 +49,8 @@ def table(out):
 
     # summarise the rows' figures
     print()
-    for name in ("offset_uv", "ripple_reduction_db", "ripple_on_mv", "tick_count", "cint_on_min_v"):
+    for name in ("offset_uv", "ripple_reduction_db", "ripple_on_mv", "tick_count", "cint_on_min_v",
+                 "rrl_settle_us", "rrl_overshoot_pct"):
         column = [values[name] for values in rows]
         print(f"- {name}: {min(column):.4g} to {max(column):.4g}")
     print()
