@@ -706,3 +706,35 @@ the loop-on ripple 6.5 to 19 uV, and the least ripple reduction 32.0 dB on sampl
 offset bench of ``signoff/input_stage.toml`` is a DC sweep with the choppers held, so it
 sees no coupling capacitance and read the same -0.015 uV at tt before and after the
 change. Only a transient with the choppers running can show this error.
+
+Outputs at the supply in one ss_cold sample
+-------------------------------------------
+In the second draws on commit 19f8895 (``runs/second_draws.md``), ss_cold sample 1 of seed
+12 settled with both outputs at 1.618 V and read -1.18 dB of ripple reduction. Its operating
+point already holds that state, and a ``.nodeset`` of the outputs and m nodes at their normal
+values leads back to it, so this sample has no normal operating point at all. In the state
+found, the PMOS cascodes of each half carry only 0.70 and 0.96 uA, against 5.3 uA in sample 2
+of the same draw. The fixed and CMFB sinks then pull o1 and m to vss, the second stage turns
+off, and its PMOS loads take both outputs to the supply. The CMFB cannot help: its sinks are
+already near zero, and the fixed sinks alone ask more than the cascodes give. Removing the
+CMFB pair's diode load on the sense side, so that its tail follows vsense, left the same
+state.
+
+The fold branch is the small difference of large currents: in sample 2 the eight fold-source
+fingers of a half give about 44 uA, and the pair takes about 33 uA and Gm3 about 7 uA of it. The fold sources are
+mirrored from the vbp diode MP1, but the tail and the Gm3 sinks from the vbn diode MN2, a
+single 2/1 device fed by the 4/2 PMOS MP2. In sample 1 two of the four tail fingers carried
+19.8 and 20.7 uA against 16.4 and 16.5 uA in sample 2, and the fold-source fingers 14% more, so the mismatch of MN2
+against the tail and of MP2 against MP1 had moved the ratio of tail to fold sources by 8%,
+which the 8 uA of fold-branch margin cannot absorb.
+
+MN2 is now two 2/1 units (W = 4, nf = 2) and MP2 two 4/2 units (W = 8, nf = 2), so the vbn
+reference carries 10 uA at the unit's current density. The operating points of the chop
+deck over seeds 120001 to 120040 at ss_cold (``runs/bias_spread.md``) show that the smaller
+half's fold-branch current now spreads with a standard deviation of 1.42 uA against 1.96 uA,
+and its lowest value is 3.6 uA against 0.70 uA. Widening the single devices instead
+(W = 4, nf = 1) moved the mean from 7.2 to 13.2 uA, a change of the nominal ratio rather than
+of the spread (most likely the kit's width bins, which were not looked up), so the units keep
+their width per finger. Four units would give 1.14 uA but cost 9 uA more
+supply current. The change costs 4.9 uA at tt: iq_active reads 211.4 uA (``signoff sim
+signoff/espalto.toml supply --corner tt`` on the fixed bias).

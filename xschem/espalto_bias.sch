@@ -64,7 +64,7 @@ C {lab_pin.sym} 280 160 0 0 {name=l18 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 320 130 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 160 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {holds vbp at vdd in power-down} 360 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 160 0 0 {name=MP2 W=4 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 700 160 0 0 {name=MP2 W=8 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -73,8 +73,8 @@ C {lab_pin.sym} 720 190 0 0 {name=l21 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 680 160 0 0 {name=l22 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 130 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 160 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {5 uA into the gated NMOS reference} 760 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 160 0 0 {name=MN2 W=2 L=1 nf=1 mult=1
+T {two 4/2 units: 10 uA into the NMOS reference, so that it can be two units} 760 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 160 0 0 {name=MN2 W=4 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -83,7 +83,7 @@ C {lab_pin.sym} 1120 130 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1080 160 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1120 190 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 160 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {NMOS unit, W/L 2/1 at 5 uA} 1160 200 0 0 0.2 0.2 {}
+T {two NMOS units of W/L 2/1 at 5 uA each: half the spread of the tail against the fold sources (design notes, outputs at the supply)} 1160 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=MD2 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
