@@ -1,186 +1,238 @@
 # Second draws of the chop bench
 
-CI judges the offset and ripple rows on a fixed draw of 8 samples at each corner. Other draws
-were run outside CI on commit 874c8e1 (schematic, clock generator from the kit's extracted cells,
-three-flop wake counter, 200 us chop run), each meant as 30 samples:
+CI judges the offset and ripple rows on a fixed draw of 8 samples at each corner. The draws
+below, of 30 samples each, were run outside CI on commit df7dd81, the design that CI signs off
+(extracted input stage, the clock generator's kit cells from their extracted layout with the
+gated wake counter, the vbn reference of two units):
 
-    signoff sim signoff/espalto.toml chop --corner ss_cold --samples 30 --seed 11 -j 2 --out build/draws/ss_cold_seed11
-    signoff sim signoff/espalto.toml chop --corner ss_cold --samples 30 --seed 12 -j 2 --out build/draws/ss_cold_seed12
-    signoff sim signoff/espalto.toml chop --corner ss_hot --samples 30 --seed 13 -j 2 --out build/draws/ss_hot_seed13
-    signoff sim signoff/espalto.toml chop --corner ff_hot --samples 30 --seed 14 -j 2 --out build/draws/ff_hot_seed14
+    signoff sim signoff/espalto.toml chop --corner ss_cold --samples 30 --seed 11 -j 2 --out build/draws2/ss_cold_seed11
+    signoff sim signoff/espalto.toml chop --corner ss_cold --samples 30 --seed 12 -j 2 --out build/draws2/ss_cold_seed12
+    signoff sim signoff/espalto.toml chop --corner ss_hot --samples 30 --seed 13 -j 2 --out build/draws2/ss_hot_seed13
+    signoff sim signoff/espalto.toml chop --corner ff_hot --samples 30 --seed 14 -j 2 --out build/draws2/ff_hot_seed14
 
-ss_cold is where the clock generator is slowest. ss_hot holds the worst ripple reduction and
-ff_hot the worst offset of CI's draw (`runs/signoff.md`). The four draws shared the machine with a
-clean-clone run of `.ci/run`, and they were stopped after 24 samples each, so that the CI run
-could finish in the time left. The samples that had not finished (25 and 26 of each draw) were
-discarded and samples 27 to 30 never started. No draw is therefore complete, and the offset and
-ripple rows are not counted as met on a second draw yet (`second_draws` in `signoff/pending`).
+The four ran side by side on the 8-core machine. ss_cold is where the clock generator is
+slowest, and the two ss_cold draws are the clock generator's check under mismatch. ss_hot
+and ff_hot hold the least ripple reduction and the worst offset of CI's draws.
 
-The tables were written by `python3 runs/draw_table.py DIR` for each out folder, from each run's
-`run.log` and `post.log`. The sample name ends in the seed and the sample number (110007 is
-sample 7 of seed 11). In the 200 us run, tick_count must be 28 (rising ticks from 57.5 to
-197.5 us), cint_on_min_v (lowest cint_on from 60 us) must stay above 90% of VDD, and the rows ask
-for an offset within 30 uV and a ripple reduction of at least 20 dB.
+In the 200 us run, tick_count must be 28 (rising ticks from 57.5 to 197.5 us) and
+cint_on_min_v (lowest cint_on from 60 us) must stay above 90% of VDD. The rows ask for an
+offset within 30 uV and a ripple reduction of at least 20 dB; rrl_overshoot_pct should be
+under 10%, and output_cm_v shows a sample whose outputs sit at a rail. The tables were
+written by `python3 runs/draw_table.py DIR` for each out folder, from each run's `run.log`
+and `post.log`. A sample's name ends in the seed and the sample number (120007 is sample 7
+of seed 12).
 
 ## Findings
 
-- Offset: every one of the 96 samples is within 30 uV. The worst is 22.3 uV (ss_hot, seed 13).
-- Ripple: every sample reduces the ripple by at least 20 dB. The least is 28.7 dB, at ff_hot
-  sample 17 of seed 14, whose loop-off ripple is only 0.35 mV and whose loop-on floor is 12.8 uV. That sample is the near-zero-offset case
-  that the floor analysis in `runs/ripple_attempts.md` expected to be hardest, and it passes
-  with 8.7 dB to spare.
-- Ticks: every sample counts its 28 ticks.
-- cint_on: every sample at ss_cold (48 of 48) and ss_hot (24 of 24) holds cint_on high from 60 us on. At
-  ff_hot, sample 21 of seed 14 reads cint_on_min_v -0.0026 V at 137.50 us, a clk edge, so cint_on
-  fell at least once with the three-flop wake counter. Its integrator took 81.8 us to settle
-  (against 5 to 44 us for the other samples) and overshot by 3%, yet it met the offset (-2.6 uV)
-  and ripple (51.8 dB) rows. The waveform was not examined in the time left. The case stays open
-  in `signoff/pending` (`cint_on_ff_hot_draw`).
+- Offset: every one of the 120 samples is within 30 uV. The worst is -22.64 uV (ss_cold,
+  seed 11).
+- Ripple: every sample reduces the ripple by at least 20 dB. The least is 24.38 dB, at
+  ss_cold sample 25 of seed 12, whose loop-off ripple is only 0.11 mV. That sample misses
+  the 30 dB stretch row; the other 119 meet it, the least with 31.19 dB (ss_cold sample 10
+  of seed 12, 0.22 mV of loop-off ripple) and the next with 42.81 dB (ss_hot sample 11 of seed 13).
+- Ticks and cint_on: every sample counts its 28 ticks and holds cint_on at VDD from 60 us
+  on (1.619 V at ss_cold and ss_hot, 1.979 V at ff_hot), in both ss_cold draws too, so the
+  clock generator keeps the ripple loop on every sample.
+- Output common mode: 0.78 to 0.90 V at ss_cold, 0.73 to 0.81 V at ss_hot and 0.91 to 0.99
+  V at ff_hot, so no sample sits at a rail.
+- Overshoot: 119 samples read under 0.13%. ss_cold sample 25 of seed 12 reads 156.5%: its
+  integrator step is under the figure's 1 mV floor, and the jump of the integrator output
+  when rrl_en rises reads against that floor (`rrl_overshoot_small_step` in
+  `signoff/pending`, design notes, "Overshoot figure and the clock generator").
+
+The offset and ripple rows therefore hold on a second draw of 30 at the worst corners of
+CI's draws, and at ss_cold on two draws.
+
+## Earlier draws
+
+- Commit 874c8e1 (schematic input stage, three-flop wake counter): the same four draws were
+  stopped after 24 samples each so that a CI run could finish. All 96 samples met the offset
+  (worst 22.3 uV) and ripple (least 28.7 dB) rows, but ff_hot sample 21 of seed 14 dropped
+  cint_on once at 137.5 us, which a time step of 2.15 ns across a tick edge caused
+  (`runs/convergence.md`).
+- Commit 19f8895 (extracted input stage, gated wake counter, one-unit vbn reference): all
+  120 samples ran. Every sample counted its 28 ticks and held cint_on, including ff_hot
+  sample 21 of seed 14. ss_cold sample 1 of seed 12 settled with both outputs at 1.618 V and
+  read -1.18 dB of ripple reduction, which led to the vbn reference of two units (design
+  notes, "Outputs at the supply in one ss_cold sample", and `runs/bias_spread.md`). Its
+  samples 10 and 25 read 101% and 157% of overshoot. The other 119 samples met the offset
+  (worst 24.8 uV) and ripple (least 22.6 dB) rows. The first four samples at ff_hot and the
+  first three at ss_hot ran before scipy was installed on the rebuilt machine, so their post
+  script failed inside `signoff sim`; it was run again by hand in each run folder on the same
+  waveform.
 
 ## ss_cold, seed 11
 
-24 samples.
-
 | Sample | tick_count | cint_on_min_v | output_cm_v | offset_uv | ripple_off_mv | ripple_on_mv | ripple_reduction_db | rrl_settle_us | rrl_overshoot_pct |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_sample_110001 | 28 | 1.62 | 0.8184 | 2.085 | 69.1 | 0.01913 | 71.16 | 34.84 | 0.0005423 |
-| ss_cold_sample_110002 | 28 | 1.619 | 0.8461 | -1.717 | 138.5 | 0.01644 | 78.51 | 36.68 | 0.0004112 |
-| ss_cold_sample_110003 | 28 | 1.62 | 0.8489 | -0.774 | 7.424 | 0.009559 | 57.8 | 14.93 | 0.001669 |
-| ss_cold_sample_110004 | 28 | 1.62 | 0.8443 | -0.4465 | 95.42 | 0.01489 | 76.13 | 37.86 | 0.0006703 |
-| ss_cold_sample_110005 | 28 | 1.62 | 0.8566 | 15.93 | 68.25 | 0.03064 | 66.96 | 36.13 | 0.0007089 |
-| ss_cold_sample_110006 | 28 | 1.619 | 0.8804 | 6.299 | 155.1 | 0.0212 | 77.29 | 38.4 | 0.0007639 |
-| ss_cold_sample_110007 | 28 | 1.62 | 0.8811 | 20.87 | 13.62 | 0.01372 | 59.94 | 20.49 | 0.0008931 |
-| ss_cold_sample_110008 | 28 | 1.62 | 0.8419 | 13.05 | 17.5 | 0.009372 | 65.42 | 21.62 | 0.001076 |
-| ss_cold_sample_110009 | 28 | 1.62 | 0.8665 | 4.342 | 87.74 | 0.01027 | 78.63 | 36.96 | 0.0006711 |
-| ss_cold_sample_110010 | 28 | 1.62 | 0.8856 | 17.87 | 79.72 | 0.008725 | 79.22 | 38.15 | 0.0008347 |
-| ss_cold_sample_110011 | 28 | 1.62 | 0.8188 | 3.863 | 21.27 | 0.00271 | 77.9 | 24.18 | 0.0008286 |
-| ss_cold_sample_110012 | 28 | 1.62 | 0.8928 | -16.36 | 12.14 | 0.004878 | 67.92 | 21.01 | 0.002827 |
-| ss_cold_sample_110013 | 28 | 1.62 | 0.8469 | -12.51 | 108.7 | 0.02594 | 72.44 | 36.94 | 0.0004996 |
-| ss_cold_sample_110014 | 28 | 1.62 | 0.8546 | -0.3917 | 102.8 | 0.008394 | 81.76 | 37.62 | 0.001202 |
-| ss_cold_sample_110015 | 28 | 1.62 | 0.8932 | 0.251 | 15.86 | 0.001672 | 79.54 | 22.21 | 0.0007951 |
-| ss_cold_sample_110016 | 28 | 1.62 | 0.864 | 16.61 | 34.54 | 0.008667 | 72.01 | 29.69 | 0.0008956 |
-| ss_cold_sample_110017 | 28 | 1.62 | 0.8531 | 6.013 | 46.67 | 0.01255 | 71.41 | 31.57 | 0.0006616 |
-| ss_cold_sample_110018 | 28 | 1.62 | 0.899 | 11.63 | 3.423 | 0.003309 | 60.3 | 1.865 | 0.002427 |
-| ss_cold_sample_110019 | 28 | 1.62 | 0.8006 | -7.464 | 69 | 0.005605 | 81.81 | 35.14 | 0.0007203 |
-| ss_cold_sample_110020 | 28 | 1.62 | 0.8613 | 9.026 | 24.16 | 0.01666 | 63.23 | 26.39 | 0.0006813 |
-| ss_cold_sample_110021 | 28 | 1.62 | 0.8402 | 2.864 | 55.62 | 0.0174 | 70.1 | 32.26 | 0.0006929 |
-| ss_cold_sample_110022 | 28 | 1.62 | 0.8434 | 1.442 | 57.32 | 0.01466 | 71.84 | 34.34 | 0.0007545 |
-| ss_cold_sample_110023 | 28 | 1.62 | 0.8586 | 7.672 | 41.75 | 0.003598 | 81.29 | 30.05 | 0.0005954 |
-| ss_cold_sample_110024 | 28 | 1.62 | 0.8126 | -5.128 | 57.36 | 0.007348 | 77.85 | 33.23 | 0.001076 |
+| ss_cold_sample_110001 | 28 | 1.619 | 0.8334 | -6.611 | 9.277 | 0.007949 | 61.34 | 14.13 | 0.0006385 |
+| ss_cold_sample_110002 | 28 | 1.619 | 0.8104 | -0.07084 | 94.71 | 0.006775 | 82.91 | 37.01 | 0.0005534 |
+| ss_cold_sample_110003 | 28 | 1.619 | 0.8294 | -4.081 | 55.98 | 0.01079 | 74.3 | 33.22 | 0.0006402 |
+| ss_cold_sample_110004 | 28 | 1.619 | 0.8207 | -3.527 | 54.78 | 0.006037 | 79.16 | 32.96 | 0.0008014 |
+| ss_cold_sample_110005 | 28 | 1.619 | 0.8223 | 10.82 | 11.06 | 0.01122 | 59.88 | 14.62 | 0.0007585 |
+| ss_cold_sample_110006 | 28 | 1.619 | 0.8295 | 6.214 | 33.33 | 0.0102 | 70.29 | 29.71 | 0.0008182 |
+| ss_cold_sample_110007 | 28 | 1.619 | 0.8302 | -1.228 | 92.83 | 0.008342 | 80.93 | 36.85 | 0.0005333 |
+| ss_cold_sample_110008 | 28 | 1.619 | 0.786 | -4.805 | 92.65 | 0.007624 | 81.69 | 37.12 | 0.0002675 |
+| ss_cold_sample_110009 | 28 | 1.619 | 0.8041 | 3.761 | 10.14 | 0.008268 | 61.77 | 19.39 | 0.0005696 |
+| ss_cold_sample_110010 | 28 | 1.619 | 0.8009 | -1.532 | 101.1 | 0.005163 | 85.84 | 36.9 | 0.0007137 |
+| ss_cold_sample_110011 | 28 | 1.619 | 0.8095 | -6.025 | 87.22 | 0.01205 | 77.19 | 37.26 | 0.0005949 |
+| ss_cold_sample_110012 | 28 | 1.619 | 0.7917 | 4.107 | 97.06 | 0.0163 | 75.49 | 37.59 | 0.0006067 |
+| ss_cold_sample_110013 | 28 | 1.619 | 0.7853 | -14.83 | 3.81 | 0.008567 | 52.96 | 9.607 | 0.01093 |
+| ss_cold_sample_110014 | 28 | 1.619 | 0.8054 | -22.64 | 15.57 | 0.008539 | 65.22 | 21 | 0.00278 |
+| ss_cold_sample_110015 | 28 | 1.619 | 0.8452 | 5.829 | 73.46 | 0.01049 | 76.91 | 36.4 | 0.0007294 |
+| ss_cold_sample_110016 | 28 | 1.619 | 0.7808 | 4.699 | 116 | 0.01292 | 79.06 | 36.44 | 0.0003869 |
+| ss_cold_sample_110017 | 28 | 1.619 | 0.8055 | -2.276 | 92.29 | 0.01079 | 78.65 | 36.92 | 0.0007609 |
+| ss_cold_sample_110018 | 28 | 1.619 | 0.8514 | -4.765 | 45.33 | 0.002483 | 85.23 | 32.02 | 0.0007912 |
+| ss_cold_sample_110019 | 28 | 1.619 | 0.8375 | -3.219 | 31.92 | 0.01416 | 67.06 | 29.23 | 0.0007943 |
+| ss_cold_sample_110020 | 28 | 1.619 | 0.8091 | 4.758 | 20.18 | 0.009586 | 66.47 | 22.46 | 0.001211 |
+| ss_cold_sample_110021 | 28 | 1.619 | 0.816 | -0.6411 | 65.41 | 0.004432 | 83.38 | 33.93 | 0.0005981 |
+| ss_cold_sample_110022 | 28 | 1.619 | 0.8459 | -3.542 | 24.33 | 0.006668 | 71.24 | 25.28 | 0.0008131 |
+| ss_cold_sample_110023 | 28 | 1.619 | 0.8437 | 4.564 | 15.84 | 0.01235 | 62.16 | 23.1 | 0.0009307 |
+| ss_cold_sample_110024 | 28 | 1.619 | 0.8075 | -3.07 | 95.61 | 0.01378 | 76.83 | 37.52 | 0.0006347 |
+| ss_cold_sample_110025 | 28 | 1.619 | 0.8414 | -11.89 | 48.65 | 0.01157 | 72.48 | 32.53 | 0.0006807 |
+| ss_cold_sample_110026 | 28 | 1.619 | 0.8191 | -0.4065 | 23.68 | 0.001076 | 86.85 | 24.91 | 0.0008305 |
+| ss_cold_sample_110027 | 28 | 1.619 | 0.8055 | 0.6194 | 49.24 | 0.003884 | 82.06 | 31.3 | 0.0005369 |
+| ss_cold_sample_110028 | 28 | 1.619 | 0.7866 | -1.238 | 22.97 | 0.01046 | 66.83 | 23.04 | 0.0009719 |
+| ss_cold_sample_110029 | 28 | 1.619 | 0.8419 | 4.25 | 57.85 | 0.01634 | 70.98 | 35.19 | 0.0008433 |
+| ss_cold_sample_110030 | 28 | 1.619 | 0.811 | -2.317 | 41.68 | 0.007738 | 74.63 | 30.14 | 0.0006107 |
 
-- offset_uv: -16.36 to 20.87
-- ripple_reduction_db: 57.8 to 81.81
-- ripple_on_mv: 0.001672 to 0.03064
+- offset_uv: -22.64 to 10.82
+- ripple_reduction_db: 52.96 to 86.85
+- ripple_on_mv: 0.001076 to 0.01634
 - tick_count: 28 to 28
-- cint_on_min_v: 1.619 to 1.62
+- cint_on_min_v: 1.619 to 1.619
+- rrl_settle_us: 9.607 to 37.59
+- rrl_overshoot_pct: 0.0002675 to 0.01093
+
 
 ## ss_cold, seed 12
 
-24 samples.
-
 | Sample | tick_count | cint_on_min_v | output_cm_v | offset_uv | ripple_off_mv | ripple_on_mv | ripple_reduction_db | rrl_settle_us | rrl_overshoot_pct |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_sample_120001 | 28 | 1.62 | 0.892 | -3.753 | 19.03 | 0.01115 | 64.64 | 25.69 | 0.001083 |
-| ss_cold_sample_120002 | 28 | 1.62 | 0.8244 | 5.645 | 73.78 | 0.003704 | 85.99 | 35.75 | 0.0008507 |
-| ss_cold_sample_120003 | 28 | 1.62 | 0.8167 | 6.959 | 38.62 | 0.01225 | 69.97 | 28.81 | 0.0005152 |
-| ss_cold_sample_120004 | 28 | 1.62 | 0.8497 | -17.33 | 8.184 | 0.01338 | 55.73 | 20.47 | 0.003825 |
-| ss_cold_sample_120005 | 28 | 1.62 | 0.845 | -4.293 | 56.04 | 0.01062 | 74.45 | 33.25 | 0.0006296 |
-| ss_cold_sample_120006 | 28 | 1.62 | 0.8213 | -12.52 | 88.88 | 0.01492 | 75.5 | 36.32 | 0.0004758 |
-| ss_cold_sample_120007 | 28 | 1.619 | 0.8647 | 6.949 | 27.51 | 0.01143 | 67.63 | 26.12 | 0.0005961 |
-| ss_cold_sample_120008 | 28 | 1.62 | 0.8596 | -12.76 | 11.91 | 0.008408 | 63.02 | 17.53 | 0.002334 |
-| ss_cold_sample_120009 | 28 | 1.62 | 0.8581 | -2.693 | 4.254 | 0.01317 | 50.18 | 14.34 | 0.005368 |
-| ss_cold_sample_120010 | 28 | 1.62 | 0.7986 | -1.706 | 86.31 | 0.01072 | 78.11 | 37.9 | 0.000694 |
-| ss_cold_sample_120011 | 28 | 1.619 | 0.8639 | -1.885 | 85.56 | 0.01158 | 77.37 | 37.32 | 0.0005704 |
-| ss_cold_sample_120012 | 28 | 1.62 | 0.8459 | -6.581 | 50.71 | 0.01293 | 71.87 | 33.12 | 0.0006831 |
-| ss_cold_sample_120013 | 28 | 1.62 | 0.8643 | 6.378 | 110.4 | 0.005471 | 86.09 | 37.59 | 0.0006571 |
-| ss_cold_sample_120014 | 28 | 1.62 | 0.8884 | 0.1027 | 36.37 | 0.008869 | 72.26 | 30.25 | 0.0008239 |
-| ss_cold_sample_120015 | 28 | 1.619 | 0.8356 | -4.119 | 63.34 | 0.008777 | 77.17 | 34.81 | 0.000688 |
-| ss_cold_sample_120016 | 28 | 1.62 | 0.8363 | 20.21 | 2.335 | 0.008417 | 48.86 | 5.894 | 0.1915 |
-| ss_cold_sample_120017 | 28 | 1.62 | 0.9611 | 9.824 | 19.79 | 0.005234 | 71.55 | 26.49 | 0.001922 |
-| ss_cold_sample_120018 | 28 | 1.619 | 0.8426 | 1.047 | 109.3 | 0.0139 | 77.91 | 37.02 | 0.0005617 |
-| ss_cold_sample_120019 | 28 | 1.62 | 0.8371 | -12.26 | 110.5 | 0.005636 | 85.85 | 36.57 | 0.0007041 |
-| ss_cold_sample_120020 | 28 | 1.619 | 0.8396 | 18.03 | 61.97 | 0.00614 | 80.08 | 33.78 | 0.0005148 |
-| ss_cold_sample_120021 | 28 | 1.619 | 0.8331 | -3.239 | 3.178 | 0.0127 | 47.97 | 0.6856 | 0.000284 |
-| ss_cold_sample_120022 | 28 | 1.62 | 0.8635 | 7.334 | 190.5 | 0.01443 | 82.41 | 34.81 | 0.0002081 |
-| ss_cold_sample_120023 | 28 | 1.62 | 0.8494 | 18.57 | 21.37 | 0.02767 | 57.75 | 26.25 | 0.001271 |
-| ss_cold_sample_120024 | 28 | 1.619 | 0.819 | -7.351 | 113.6 | 0.004507 | 88.03 | 36.49 | 0.000473 |
+| ss_cold_sample_120001 | 28 | 1.619 | 0.8979 | 0.06966 | 18.88 | 0.003927 | 73.64 | 25.59 | 0.00152 |
+| ss_cold_sample_120002 | 28 | 1.619 | 0.8335 | -6.78 | 11.41 | 0.005349 | 66.58 | 20.88 | 0.03832 |
+| ss_cold_sample_120003 | 28 | 1.619 | 0.8174 | -6.322 | 2.387 | 0.006582 | 51.19 | 12.05 | 0.005997 |
+| ss_cold_sample_120004 | 28 | 1.619 | 0.8379 | 15.37 | 46.22 | 0.008956 | 74.25 | 31.31 | 0.0007102 |
+| ss_cold_sample_120005 | 28 | 1.619 | 0.8003 | -6.947 | 27.25 | 0.00999 | 68.72 | 26.28 | 0.0009512 |
+| ss_cold_sample_120006 | 28 | 1.619 | 0.7965 | -7.059 | 40.08 | 0.01109 | 71.16 | 29.51 | 0.0005648 |
+| ss_cold_sample_120007 | 28 | 1.619 | 0.8285 | -6.368 | 73.25 | 0.007409 | 79.9 | 35.42 | 0.0006458 |
+| ss_cold_sample_120008 | 28 | 1.619 | 0.8254 | -6.75 | 32.21 | 0.01103 | 69.31 | 28.29 | 0.0006296 |
+| ss_cold_sample_120009 | 28 | 1.619 | 0.8377 | -7.134 | 96.83 | 0.01606 | 75.61 | 38.09 | 0.0007051 |
+| ss_cold_sample_120010 | 28 | 1.619 | 0.8215 | -8.062 | 0.2222 | 0.006128 | 31.19 | 4.503 | 0.003631 |
+| ss_cold_sample_120011 | 28 | 1.619 | 0.8157 | 6.318 | 94.32 | 0.01992 | 73.51 | 37.32 | 0.0005693 |
+| ss_cold_sample_120012 | 28 | 1.619 | 0.8237 | -4.42 | 65.43 | 0.0196 | 70.47 | 34.92 | 0.0008846 |
+| ss_cold_sample_120013 | 28 | 1.619 | 0.7791 | 7.044 | 88.29 | 0.005033 | 84.88 | 37.19 | 0.0005946 |
+| ss_cold_sample_120014 | 28 | 1.619 | 0.8348 | -11.4 | 85.95 | 0.004786 | 85.09 | 37.44 | 0.0005643 |
+| ss_cold_sample_120015 | 28 | 1.619 | 0.8248 | 9.036 | 46.88 | 0.01041 | 73.08 | 32.43 | 0.0007957 |
+| ss_cold_sample_120016 | 28 | 1.619 | 0.8285 | -10.53 | 13.15 | 0.003162 | 72.38 | 19.15 | 0.0004927 |
+| ss_cold_sample_120017 | 28 | 1.619 | 0.7988 | 3.358 | 63.16 | 0.01091 | 75.25 | 33.36 | 0.0004614 |
+| ss_cold_sample_120018 | 28 | 1.619 | 0.8402 | 3.937 | 58.71 | 0.01047 | 74.98 | 34.19 | 0.0007141 |
+| ss_cold_sample_120019 | 28 | 1.619 | 0.8282 | 11.77 | 36.45 | 0.01487 | 67.79 | 28.87 | 0.0006887 |
+| ss_cold_sample_120020 | 28 | 1.619 | 0.8193 | 18.11 | 88.8 | 0.005032 | 84.93 | 36.51 | 0.0004996 |
+| ss_cold_sample_120021 | 28 | 1.619 | 0.8224 | 5.656 | 84.75 | 0.01088 | 77.83 | 37.03 | 0.0008209 |
+| ss_cold_sample_120022 | 28 | 1.619 | 0.8095 | -6.927 | 52.07 | 0.01391 | 71.47 | 31.95 | 0.0007174 |
+| ss_cold_sample_120023 | 28 | 1.619 | 0.8081 | -6.189 | 120.8 | 0.004513 | 88.55 | 36.29 | 0.0004014 |
+| ss_cold_sample_120024 | 28 | 1.619 | 0.8101 | 9.334 | 69.97 | 0.01813 | 71.73 | 35.48 | 0.0006013 |
+| ss_cold_sample_120025 | 28 | 1.619 | 0.8092 | -6.405 | 0.1065 | 0.006435 | 24.38 | 5.908 | 156.5 |
+| ss_cold_sample_120026 | 28 | 1.619 | 0.7887 | 0.1636 | 11.02 | 0.008813 | 61.94 | 16.36 | 0.00116 |
+| ss_cold_sample_120027 | 28 | 1.619 | 0.8223 | 2.126 | 17.91 | 0.008542 | 66.43 | 20.63 | 0.0002552 |
+| ss_cold_sample_120028 | 28 | 1.619 | 0.8067 | 2.189 | 103.7 | 0.009312 | 80.94 | 36.34 | 0.0004365 |
+| ss_cold_sample_120029 | 28 | 1.619 | 0.8148 | 5.881 | 6.868 | 0.008916 | 57.73 | 8.999 | 0.0005353 |
+| ss_cold_sample_120030 | 28 | 1.619 | 0.7997 | -7.076 | 28.43 | 0.007253 | 71.86 | 26.62 | 0.0006006 |
 
-- offset_uv: -17.33 to 20.21
-- ripple_reduction_db: 47.97 to 88.03
-- ripple_on_mv: 0.003704 to 0.02767
+- offset_uv: -11.4 to 18.11
+- ripple_reduction_db: 24.38 to 88.55
+- ripple_on_mv: 0.003162 to 0.01992
 - tick_count: 28 to 28
-- cint_on_min_v: 1.619 to 1.62
+- cint_on_min_v: 1.619 to 1.619
+- rrl_settle_us: 4.503 to 38.09
+- rrl_overshoot_pct: 0.0002552 to 156.5
+
 
 ## ss_hot, seed 13
 
-24 samples.
-
 | Sample | tick_count | cint_on_min_v | output_cm_v | offset_uv | ripple_off_mv | ripple_on_mv | ripple_reduction_db | rrl_settle_us | rrl_overshoot_pct |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot_sample_130001 | 28 | 1.62 | 0.7851 | 14.97 | 57.16 | 0.1727 | 50.4 | 69.91 | 0.09347 |
-| ss_hot_sample_130002 | 28 | 1.62 | 0.7198 | -10.5 | 17.35 | 0.05413 | 50.12 | 52.12 | 0.1034 |
-| ss_hot_sample_130003 | 28 | 1.619 | 0.834 | 2.378 | 43.64 | 0.1089 | 52.06 | 64.34 | 0.07748 |
-| ss_hot_sample_130004 | 28 | 1.62 | 0.7937 | -9.396 | 35.85 | 0.1194 | 49.55 | 64.21 | 0.1011 |
-| ss_hot_sample_130005 | 28 | 1.619 | 0.8145 | -6.036 | 28.68 | 0.09467 | 49.63 | 60.35 | 0.09847 |
-| ss_hot_sample_130006 | 28 | 1.62 | 0.8347 | 2.922 | 88.96 | 0.1448 | 55.77 | 63.97 | 0.05255 |
-| ss_hot_sample_130007 | 28 | 1.619 | 0.8033 | 4.238 | 32.27 | 0.07942 | 52.18 | 60.64 | 0.08909 |
-| ss_hot_sample_130008 | 28 | 1.619 | 0.7864 | 8.451 | 47.5 | 0.1306 | 51.22 | 66.88 | 0.08632 |
-| ss_hot_sample_130009 | 28 | 1.619 | 0.7781 | -1.836 | 32.42 | 0.08131 | 52.01 | 60.95 | 0.09093 |
-| ss_hot_sample_130010 | 28 | 1.62 | 0.8124 | -1.822 | 40.44 | 0.07429 | 54.72 | 61.78 | 0.07166 |
-| ss_hot_sample_130011 | 28 | 1.619 | 0.8321 | 0.2733 | 3.121 | 0.002197 | 63.05 | 15.96 | 0.06859 |
-| ss_hot_sample_130012 | 28 | 1.62 | 0.8282 | 1.848 | 26.27 | 0.03491 | 57.53 | 52.98 | 0.06191 |
-| ss_hot_sample_130013 | 28 | 1.62 | 0.7828 | 14.95 | 7.91 | 0.02414 | 50.31 | 36.02 | 0.07589 |
-| ss_hot_sample_130014 | 28 | 1.619 | 0.811 | -1.155 | 39.37 | 0.06707 | 55.37 | 60.25 | 0.06538 |
-| ss_hot_sample_130015 | 28 | 1.619 | 0.8215 | 6.272 | 11.81 | 0.03484 | 50.61 | 44.3 | 0.08644 |
-| ss_hot_sample_130016 | 28 | 1.619 | 0.8115 | 11.09 | 39.86 | 0.0807 | 53.87 | 62.33 | 0.07517 |
-| ss_hot_sample_130017 | 28 | 1.619 | 0.8214 | -6.209 | 29.92 | 0.07012 | 52.6 | 58.23 | 0.08028 |
-| ss_hot_sample_130018 | 28 | 1.619 | 0.8309 | -0.9272 | 41.75 | 0.07274 | 55.18 | 62.14 | 0.07004 |
-| ss_hot_sample_130019 | 28 | 1.62 | 0.8149 | -2.096 | 22.19 | 0.08116 | 48.74 | 57.88 | 0.1143 |
-| ss_hot_sample_130020 | 28 | 1.62 | 0.8041 | -9.769 | 81.28 | 0.1559 | 54.34 | 66.12 | 0.06681 |
-| ss_hot_sample_130021 | 28 | 1.62 | 0.8321 | 12.2 | 21.59 | 0.05267 | 52.25 | 50.78 | 0.06243 |
-| ss_hot_sample_130022 | 28 | 1.619 | 0.8572 | 22.29 | 28.65 | 0.07784 | 51.32 | 58.6 | 0.0833 |
-| ss_hot_sample_130023 | 28 | 1.619 | 0.7908 | -1.911 | 28.26 | 0.06272 | 53.08 | 57.19 | 0.07846 |
-| ss_hot_sample_130024 | 28 | 1.619 | 0.8113 | 1.4 | 9.949 | 0.03135 | 50.03 | 41.34 | 0.09019 |
+| ss_hot_sample_130001 | 28 | 1.619 | 0.7791 | -2.113 | 25.72 | 0.05974 | 52.68 | 57.98 | 0.1019 |
+| ss_hot_sample_130002 | 28 | 1.619 | 0.7485 | 9.113 | 27.1 | 0.05074 | 54.55 | 56.49 | 0.08049 |
+| ss_hot_sample_130003 | 28 | 1.619 | 0.7602 | -8.422 | 40.54 | 0.08679 | 53.39 | 61.53 | 0.06939 |
+| ss_hot_sample_130004 | 28 | 1.619 | 0.7897 | -0.208 | 66.8 | 0.1769 | 51.54 | 69.8 | 0.09443 |
+| ss_hot_sample_130005 | 28 | 1.619 | 0.7488 | -5.45 | 114.8 | 0.1695 | 56.62 | 63.91 | 0.05152 |
+| ss_hot_sample_130006 | 28 | 1.619 | 0.7852 | 15.36 | 14.09 | 0.04162 | 50.59 | 47.63 | 0.09561 |
+| ss_hot_sample_130007 | 28 | 1.619 | 0.8058 | 2.99 | 52 | 0.1291 | 52.1 | 67.49 | 0.08058 |
+| ss_hot_sample_130008 | 28 | 1.619 | 0.7951 | 1.267 | 40.25 | 0.07694 | 54.37 | 61.32 | 0.06826 |
+| ss_hot_sample_130009 | 28 | 1.619 | 0.7775 | -0.1178 | 64.7 | 0.08328 | 57.81 | 63.23 | 0.05055 |
+| ss_hot_sample_130010 | 28 | 1.619 | 0.784 | 1.857 | 58.8 | 0.152 | 51.75 | 68.41 | 0.08174 |
+| ss_hot_sample_130011 | 28 | 1.619 | 0.7707 | 10.14 | 1.8 | 0.01303 | 42.81 | 4.22 | 0.0655 |
+| ss_hot_sample_130012 | 28 | 1.619 | 0.7696 | 4.292 | 30.32 | 0.1034 | 49.35 | 61.47 | 0.09849 |
+| ss_hot_sample_130013 | 28 | 1.619 | 0.7415 | 0.2847 | 38.87 | 0.07023 | 54.86 | 60.45 | 0.06656 |
+| ss_hot_sample_130014 | 28 | 1.619 | 0.7697 | -0.9478 | 29.11 | 0.06262 | 53.35 | 57.7 | 0.07994 |
+| ss_hot_sample_130015 | 28 | 1.619 | 0.7784 | 5.613 | 49.37 | 0.1413 | 50.87 | 68.07 | 0.09019 |
+| ss_hot_sample_130016 | 28 | 1.619 | 0.7544 | 7.779 | 53.5 | 0.1241 | 52.69 | 68.49 | 0.08595 |
+| ss_hot_sample_130017 | 28 | 1.619 | 0.771 | -3.712 | 89.87 | 0.1495 | 55.58 | 65.77 | 0.06494 |
+| ss_hot_sample_130018 | 28 | 1.619 | 0.7571 | 7.552 | 46.61 | 0.1079 | 52.71 | 66.53 | 0.08717 |
+| ss_hot_sample_130019 | 28 | 1.619 | 0.8118 | 3.224 | 31.02 | 0.04166 | 57.44 | 56.99 | 0.07012 |
+| ss_hot_sample_130020 | 28 | 1.619 | 0.7609 | 13.75 | 61.96 | 0.1461 | 52.55 | 67.2 | 0.07302 |
+| ss_hot_sample_130021 | 28 | 1.619 | 0.7795 | -4.327 | 14.02 | 0.03793 | 51.35 | 46.54 | 0.08929 |
+| ss_hot_sample_130022 | 28 | 1.619 | 0.7781 | -7.409 | 28.8 | 0.06136 | 53.43 | 58.63 | 0.08646 |
+| ss_hot_sample_130023 | 28 | 1.619 | 0.7713 | -0.7412 | 50.56 | 0.1342 | 51.52 | 69 | 0.095 |
+| ss_hot_sample_130024 | 28 | 1.619 | 0.7947 | 2.887 | 4.304 | 0.01979 | 46.75 | 30.62 | 0.1238 |
+| ss_hot_sample_130025 | 28 | 1.619 | 0.7271 | 0.3536 | 33.08 | 0.0687 | 53.65 | 59.49 | 0.07795 |
+| ss_hot_sample_130026 | 28 | 1.619 | 0.7762 | 12.73 | 42.16 | 0.07637 | 54.84 | 61.72 | 0.06746 |
+| ss_hot_sample_130027 | 28 | 1.619 | 0.7869 | -4.061 | 56.33 | 0.1084 | 54.31 | 66.21 | 0.06842 |
+| ss_hot_sample_130028 | 28 | 1.619 | 0.7507 | -1.819 | 23.12 | 0.08499 | 48.69 | 55.99 | 0.08857 |
+| ss_hot_sample_130029 | 28 | 1.619 | 0.8004 | 2.179 | 34.86 | 0.08591 | 52.17 | 60.82 | 0.07906 |
+| ss_hot_sample_130030 | 28 | 1.619 | 0.8013 | 6.86 | 56.43 | 0.1197 | 53.46 | 67.23 | 0.07603 |
 
-- offset_uv: -10.5 to 22.29
-- ripple_reduction_db: 48.74 to 63.05
-- ripple_on_mv: 0.002197 to 0.1727
+- offset_uv: -8.422 to 15.36
+- ripple_reduction_db: 42.81 to 57.81
+- ripple_on_mv: 0.01303 to 0.1769
 - tick_count: 28 to 28
-- cint_on_min_v: 1.619 to 1.62
+- cint_on_min_v: 1.619 to 1.619
+- rrl_settle_us: 4.22 to 69.8
+- rrl_overshoot_pct: 0.05055 to 0.1238
+
 
 ## ff_hot, seed 14
 
-24 samples.
-
 | Sample | tick_count | cint_on_min_v | output_cm_v | offset_uv | ripple_off_mv | ripple_on_mv | ripple_reduction_db | rrl_settle_us | rrl_overshoot_pct |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_hot_sample_140001 | 28 | 1.979 | 0.9939 | 4.672 | 41.98 | 0.005003 | 78.48 | 36.37 | 0.003034 |
-| ff_hot_sample_140002 | 28 | 1.979 | 0.9575 | -11.24 | 16.56 | 0.004281 | 71.75 | 27.17 | 0.003521 |
-| ff_hot_sample_140003 | 28 | 1.979 | 0.9697 | -0.6182 | 59.62 | 0.005606 | 80.54 | 40.9 | 0.003118 |
-| ff_hot_sample_140004 | 28 | 1.979 | 0.9429 | -8.361 | 21.98 | 0.002648 | 78.38 | 30.1 | 0.003457 |
-| ff_hot_sample_140005 | 28 | 1.979 | 0.9587 | -4.445 | 1.986 | 0.003721 | 54.55 | 4.654 | 0.007588 |
-| ff_hot_sample_140006 | 28 | 1.979 | 0.9793 | -3.338 | 12.03 | 0.01003 | 61.58 | 24.54 | 0.003421 |
-| ff_hot_sample_140007 | 28 | 1.979 | 0.9879 | 5.09 | 6.12 | 0.004791 | 62.13 | 16.86 | 0.01047 |
-| ff_hot_sample_140008 | 28 | 1.979 | 0.9716 | 5.108 | 28.37 | 0.003661 | 77.79 | 31.3 | 0.002434 |
-| ff_hot_sample_140009 | 28 | 1.979 | 0.9386 | 4.86 | 56.49 | 0.01682 | 70.52 | 41.1 | 0.003593 |
-| ff_hot_sample_140010 | 28 | 1.979 | 0.9525 | -5.512 | 5.214 | 0.01138 | 53.22 | 16.53 | 0.003795 |
-| ff_hot_sample_140011 | 28 | 1.979 | 0.9598 | -3.464 | 36.04 | 0.01794 | 66.06 | 37.45 | 0.00363 |
-| ff_hot_sample_140012 | 28 | 1.979 | 0.9592 | 2.828 | 3.494 | 0.001287 | 68.67 | 8.211 | 0.004411 |
-| ff_hot_sample_140013 | 28 | 1.979 | 1.005 | -0.4024 | 18.61 | 0.00532 | 70.88 | 29.47 | 0.003971 |
-| ff_hot_sample_140014 | 28 | 1.98 | 0.9448 | 1.095 | 61.73 | 0.01958 | 69.97 | 42.56 | 0.003876 |
-| ff_hot_sample_140015 | 28 | 1.979 | 0.9746 | 0.01734 | 58.64 | 0.007663 | 77.68 | 41.26 | 0.003775 |
-| ff_hot_sample_140016 | 28 | 1.979 | 0.9519 | 7.382 | 99.02 | 0.02497 | 71.97 | 44.16 | 0.003331 |
-| ff_hot_sample_140017 | 28 | 1.979 | 0.9945 | 6.734 | 0.349 | 0.01279 | 28.72 | 0 | 0.001388 |
-| ff_hot_sample_140018 | 28 | 1.979 | 0.9476 | -3.492 | 6.433 | 0.01284 | 54 | 13.45 | 0.003021 |
-| ff_hot_sample_140019 | 28 | 1.98 | 0.9118 | -1.449 | 55.78 | 0.004186 | 82.49 | 40.08 | 0.003219 |
-| ff_hot_sample_140020 | 28 | 1.979 | 0.9846 | 1.111 | 35.71 | 0.002718 | 82.37 | 36.3 | 0.005111 |
-| ff_hot_sample_140021 | 28 | -0.002575 | 0.9939 | -2.58 | 9.473 | 0.02437 | 51.79 | 81.77 | 3.011 |
-| ff_hot_sample_140022 | 28 | 1.979 | 0.9592 | -11.26 | 6.482 | 0.007979 | 58.2 | 21.43 | 0.005307 |
-| ff_hot_sample_140023 | 28 | 1.979 | 0.9375 | -4.579 | 39.96 | 0.01885 | 66.53 | 37.99 | 0.003783 |
-| ff_hot_sample_140024 | 28 | 1.98 | 0.9793 | -0.8258 | 4.346 | 0.0008544 | 74.13 | 11.35 | 0.003714 |
+| ff_hot_sample_140001 | 28 | 1.979 | 0.9095 | 13.6 | 75.27 | 0.01785 | 72.5 | 44.15 | 0.003467 |
+| ff_hot_sample_140002 | 28 | 1.979 | 0.9447 | -2.168 | 53.38 | 0.01497 | 71.04 | 39.93 | 0.002881 |
+| ff_hot_sample_140003 | 28 | 1.979 | 0.952 | 0.9504 | 9.506 | 0.02561 | 51.39 | 26.49 | 0.002312 |
+| ff_hot_sample_140004 | 28 | 1.979 | 0.9888 | 0.4573 | 3.711 | 0.01605 | 47.28 | 9.288 | 0.002944 |
+| ff_hot_sample_140005 | 28 | 1.979 | 0.9604 | 7.029 | 38.98 | 0.0206 | 65.54 | 37.8 | 0.004844 |
+| ff_hot_sample_140006 | 28 | 1.979 | 0.9269 | -10.92 | 43.63 | 0.007422 | 75.39 | 37.34 | 0.003045 |
+| ff_hot_sample_140007 | 28 | 1.979 | 0.9627 | 14.65 | 21.4 | 0.02499 | 58.65 | 31.37 | 0.003828 |
+| ff_hot_sample_140008 | 28 | 1.979 | 0.9545 | -1.261 | 76.34 | 0.01544 | 73.88 | 45.09 | 0.004032 |
+| ff_hot_sample_140009 | 28 | 1.979 | 0.9432 | -17.42 | 124 | 0.00903 | 82.75 | 44.27 | 0.003221 |
+| ff_hot_sample_140010 | 28 | 1.979 | 0.9665 | 2.914 | 56.17 | 0.01767 | 70.04 | 40.52 | 0.003833 |
+| ff_hot_sample_140011 | 28 | 1.979 | 0.9789 | -0.6206 | 7.92 | 0.02408 | 50.34 | 19.56 | 0.001822 |
+| ff_hot_sample_140012 | 28 | 1.979 | 0.9572 | -7.116 | 29.05 | 0.02489 | 61.34 | 32.98 | 0.001816 |
+| ff_hot_sample_140013 | 28 | 1.979 | 0.9491 | -9.311 | 36.05 | 0.01232 | 69.33 | 35.51 | 0.003707 |
+| ff_hot_sample_140014 | 28 | 1.979 | 0.9564 | 0.3928 | 20.47 | 0.01458 | 62.95 | 30.11 | 0.003217 |
+| ff_hot_sample_140015 | 28 | 1.979 | 0.9596 | -5.465 | 33.91 | 0.01171 | 69.23 | 34.15 | 0.003137 |
+| ff_hot_sample_140016 | 28 | 1.979 | 0.9756 | -3.315 | 21.49 | 0.008005 | 68.58 | 29.5 | 0.002522 |
+| ff_hot_sample_140017 | 28 | 1.979 | 0.9764 | 4.422 | 7.945 | 0.03686 | 46.67 | 5.523 | 0.001691 |
+| ff_hot_sample_140018 | 28 | 1.979 | 0.9642 | -2.123 | 52.31 | 0.0274 | 65.62 | 40.09 | 0.003051 |
+| ff_hot_sample_140019 | 28 | 1.979 | 0.9742 | -0.8209 | 36.3 | 0.01527 | 67.52 | 36.17 | 0.003495 |
+| ff_hot_sample_140020 | 28 | 1.979 | 0.9692 | 4.098 | 40.92 | 0.01574 | 68.3 | 37.97 | 0.003685 |
+| ff_hot_sample_140021 | 28 | 1.979 | 0.9872 | 0.8091 | 37 | 0.01412 | 68.36 | 36.96 | 0.003721 |
+| ff_hot_sample_140022 | 28 | 1.979 | 0.9586 | -10.96 | 19.97 | 0.02893 | 56.78 | 28.9 | 0.002766 |
+| ff_hot_sample_140023 | 28 | 1.979 | 0.9388 | 1.685 | 47.47 | 0.03159 | 63.54 | 38.59 | 0.003282 |
+| ff_hot_sample_140024 | 28 | 1.979 | 0.9857 | -0.4236 | 64.83 | 0.01967 | 70.36 | 42.45 | 0.003429 |
+| ff_hot_sample_140025 | 28 | 1.979 | 0.9766 | 8.33 | 5.062 | 0.002963 | 64.65 | 11.97 | 0.00538 |
+| ff_hot_sample_140026 | 28 | 1.979 | 0.9285 | -9.376 | 83.6 | 0.02417 | 70.78 | 44.81 | 0.003471 |
+| ff_hot_sample_140027 | 28 | 1.979 | 0.9758 | -10.4 | 27.9 | 0.008405 | 70.42 | 33.02 | 0.004073 |
+| ff_hot_sample_140028 | 28 | 1.979 | 0.9342 | -9.906 | 29.07 | 0.01792 | 64.2 | 35.38 | 0.004911 |
+| ff_hot_sample_140029 | 28 | 1.979 | 0.9557 | -2.067 | 47.59 | 0.01677 | 69.06 | 39.95 | 0.004239 |
+| ff_hot_sample_140030 | 28 | 1.979 | 0.9629 | -0.8259 | 23.42 | 0.01758 | 62.49 | 32.9 | 0.005613 |
 
-- offset_uv: -11.26 to 7.382
-- ripple_reduction_db: 28.72 to 82.49
-- ripple_on_mv: 0.0008544 to 0.02497
+- offset_uv: -17.42 to 14.65
+- ripple_reduction_db: 46.67 to 82.75
+- ripple_on_mv: 0.002963 to 0.03686
 - tick_count: 28 to 28
-- cint_on_min_v: -0.002575 to 1.98
+- cint_on_min_v: 1.979 to 1.979
+- rrl_settle_us: 5.523 to 45.09
+- rrl_overshoot_pct: 0.001691 to 0.005613
+
