@@ -6,9 +6,11 @@ requirements and the plan, and each finding below came with a case that fails. A
 reading of the plan added S1 to S3. The table gives each case, its severity, the fix that
 the design now carries, the run that covers it and what that run showed.
 
-Figures come from the schematic (xschem leaf cells with estimated wire loads). "tt run"
-means ``signoff sim signoff/espalto.toml BENCH --corner tt``; "sign-off run" means the
-whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
+Unless a row names another run, its result is from CI's run on a clean clone of commit
+6c5543e, recorded in ``runs/signoff.md``: the input stage is the C-only extraction of its
+drawn layout, the clock generator's kit cells come from the kit's extracted layout, and the
+other leaf cells are xschem schematics with estimated wire loads. "Second draws" means the
+four draws of 30 chop samples on the same design in ``runs/second_draws.md``.
 
 .. list-table::
    :header-rows: 1
@@ -27,14 +29,15 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - CH2 sits at the first-stage output (o1 to m), so every first-stage device is
        between the choppers.
      - offset row, 8 samples at four corners
-     - -6.9 to 7.8 uV over 32 samples
+     - -8.95 to 14.13 uV over 32 samples; -22.64 to 18.11 uV over the 120 samples of the
+       second draws
    * - R2
      - A plain switch at 0.81 V and ss_cold is nearly off (160 kOhm), which adds
        64 nV/rtHz.
      - serious
      - CH1 pairs nfet_03v3_nvt (W/L 6/0.5) with pfet_01v8 (6/0.15).
      - noise bench prints ``ch1_ron_ohm``
-     - 354 Ohm at ss_cold, 560 Ohm at ss_hot; noise 24.0 nV/rtHz at ss_cold and 34.6 at ss_hot
+     - 331 Ohm at ss_cold, 538 Ohm at ss_hot; noise 22.6 to 33.0 nV/rtHz over the corners
    * - R3
      - Floating Cint plates with an uncascoded buffer give a loop DC gain of about 6
        and no common-mode reference.
@@ -43,7 +46,8 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
        the bridge common mode. A common-mode loop on the integrator outputs sets the
        current-buffer sources. The buffer is cascoded with an LVT PMOS.
      - ripple and pm_rrl rows, ``rrl_settle_us`` from the chop bench
-     - 30 of 32 samples at 25 to 75 dB; pm_rrl 81.6 deg at ff_hot
+     - 32 of 32 samples at 32.7 to 87.1 dB, settled in 7.7 to 68.4 us; pm_rrl 82.5 deg at
+       ff_hot
    * - R4
      - Loop-on and loop-off ripple from two runs could compare two different dies.
      - serious
@@ -70,21 +74,22 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
        the clock generator was cut to 6 cells, which made every transient several
        times faster.
      - ``runs/cpu_time.md``
-     - every bench within budget; chop 81 s, wake 193 s
+     - CI in 21.5 minutes of wall time and 150 CPU minutes on 8 cores; single runs were
+       over the plan's budget at commit 94998e0 (chop 259 s at ss_cold against 150 s)
    * - R8
      - One leaking switch moves 10 pF by 100 mV in 1 ms at ff_hot.
      - serious
      - Every Cint plate reaches its node through a T-switch whose middle node is held
        at sp or sn while isolated.
      - wake bench prints ``cint_droop_mv``
-     - 0.04 to 0.16 mV over 1 ms at the four corners, with 3 mV of emulated offset
+     - 0.010 to 0.045 mV over 1 ms at the four corners, with 3 mV of emulated offset
    * - R9
      - Whole-period windows quantise the wake figure to 5 us.
      - serious
      - pd falls 100 ns after a clk edge, and wake is read from a one-period sliding
        average with the crossing interpolated.
      - wake row, ``test_settling_exponential_with_ripple``
-     - 19.6 to 27.6 us over the corners
+     - 21.7 to 30.8 us over the corners
    * - R10
      - A sequencer counting the chopper phases freezes in chopping-off, and one
        counting raw clk runs through power-down.
@@ -92,7 +97,8 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - The clock generator gives ``tick``, stopped by pd and never by chop_en. pd and
        chop_en act through one clock-gate latch.
      - sequencer bench (not built yet)
-     - clock generator bench: no tick in pd, four ticks with chopping off
+     - clock generator bench: no tick in pd, four ticks with chopping off, at the four
+       corners
    * - R11
      - A Cint plate on the test pad needs a 25 mV triangle to feed a 10 nA load.
      - serious
@@ -105,27 +111,29 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - serious
      - The ripple loop is designed for 40 dB at the worst sample.
      - ripple and ripple_stretch rows
-     - two samples with almost no offset stay under 20 dB (``runs/ripple_attempts.md``)
+     - least 32.7 dB over 32 samples; least 24.4 dB over the 120 samples of the second
+       draws, where one sample with almost no offset misses the 30 dB stretch row. The
+       floor itself stays open (``ripple_floor`` in ``signoff/pending``)
    * - R13
      - A 56 uA tail gives only 0.55 mS of gm1 at ss_hot.
      - minor
      - Tail of 70 uA on an LVT pair of W/L 60/0.5.
      - noise and iq_active rows
-     - 34.6 nV/rtHz at ss_hot, 195.2 uA at tt
+     - 33.0 nV/rtHz at ss_hot, 211.4 uA at tt
    * - R14
      - With its loads off, the second stage draws bridge current through Rf in
        power-down.
      - minor
      - o1 and m are pulled to vss in power-down.
      - supply bench prints ``bridge_pd_ua``, ``outp_pd_v``, ``outn_pd_v``
-     - bridge 360.0 uA (its own 10 kOhm arms), outputs 0.874 V at tt
+     - bridge 360.0 uA (its own 10 kOhm arms), outputs 0.871 and 0.872 V at tt
    * - R15
      - Logic current in power-down is neither budgeted nor measured.
      - minor
      - 100 nA budget for the clock input and logic. The supply bench holds the clock
        generator's kit cells.
      - iq_pd row at ff_hot
-     - 97.2 nA at ff_hot
+     - 120.4 nA at ff_hot
    * - S1
      - The wake bench had no offset, so a circuit that loses Cint's correction in
        power-down would wake as fast as a good one.
@@ -134,7 +142,7 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
        stands for a 3 mV pair offset, and lets the ripple loop settle for 300 us before
        pd. It runs at all four corners.
      - wake row, ``cint_droop_mv``
-     - wake 19.6 to 27.6 us over the corners with the correction held on Cint
+     - wake 21.7 to 30.8 us over the corners with the correction held on Cint
    * - S2
      - No bench runs the sequencer or the test modes on transistors.
      - serious
@@ -148,59 +156,74 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - serious
      - The middle nodes connect to sp and sn, which the powered bridge holds at VDD/2.
      - ``cint_droop_mv`` in the wake bench at every corner
-     - 0.04 to 0.16 mV at the four corners
+     - 0.010 to 0.045 mV at the four corners
    * - R16
      - Gm3 could steer only about 2.5 uA, about 3 mV of pair offset.
      - serious
      - Gm3 sinks of 7 uA a side (W/L 12/8), fold sources raised by 7 uA a side.
-     - ``signoff run signoff/ripple_range.toml`` (plus and minus 10 mV of emulated pair offset)
-     - 76.4 to 96.5 dB, offset within 0.65 uV at the four corners (ripple-loop branch, bcedad6)
+     - ``signoff/ripple_range.toml`` (plus and minus 10 mV of emulated pair offset, each
+       corner's pair gm given by the corner)
+     - 70.1 to 95.3 dB of ripple reduction, offset within 1.54 uV at the four corners
    * - R17
      - A DC error current at the integrator input leaves a ripple floor of 6 to 57 uV.
      - serious
      - Found by experiment to be mainly the offset difference of the two integrating
        amplifiers, switched through the buffer output capacitance. Cs of 2 pF, smaller CH3,
        larger amplifier inputs and a reference divider of their own.
-     - ripple row, ``runs/ripple_attempts.md``
-     - floor 1.7 to 51 uV, not yet under 3 uV; listed in ``signoff/pending``
+     - ripple row, ``runs/ripple_attempts.md`` (attempts 5 to 7)
+     - ripple row met on every sample, but the floor is 3.6 to 126 uV over the corners on the
+       extracted stage, not under 3 uV; listed as ``ripple_floor`` in ``signoff/pending``
    * - R18
      - The noise row read 34.55 of 35 nV/rtHz at ss_hot before the stage is drawn.
      - serious
      - Longer sinks and fold sources (``doc/design_notes.rst``, "Noise margin at ss_hot").
      - noise row
-     - 32.94 nV/rtHz at ss_hot (bcedad6)
+     - 32.94 nV/rtHz at ss_hot on the schematic stage (bcedad6), 33.01 nV/rtHz on the
+       extracted stage
    * - R19
      - Kit flops of the clock generator misbehaved under mismatch at ss_cold.
      - serious
      - Extracted kit cells, wire loads, static gate latches, Gear in every configuration,
-       and a wake counter on alternate tick edges.
-     - ``signoff/clockgen.toml``, ``runs/clockgen_draws.md``, ``runs/crossings_clockgen.md``
-     - one draw of 30 at ss_cold counts every tick and holds cint_on; the block bench
-       meets every row at the four corners and the six crossing corners (e23b7a1)
+       a wake counter on alternate tick edges whose clock is held once cint_on is high,
+       its third flop held in reset until wake_second rises, and a four-cell non-overlap
+       chain.
+     - ``signoff/clockgen.toml`` at the four corners; the two ss_cold draws of 30 in the
+       second draws
+     - every clock-generator row met (least non-overlap 1.5 ns at ff_hot); all 60 ss_cold
+       samples and the 60 others count their 28 ticks and hold cint_on
    * - R20
      - Schematics drawn as device grids.
      - serious
-     - The input stage is redrawn with wires; the other leaves follow with the datasheet.
-     - ``runs/input_stage_redraw.md``
-     - netgen: circuits match uniquely, device lines identical
+     - The input stage is redrawn with wires and drawn in Magic by
+       ``layout/espalto_input_stage.tcl``; the other leaves follow with the datasheet.
+     - ``runs/input_stage_redraw.md``, ``signoff/input_stage.toml``
+     - netgen: circuits match uniquely, device lines identical; the drawn stage is DRC- and
+       LVS-clean, 8307.6 um2, LVS catches the planted crossed CH1 switch, and every
+       whole-circuit bench runs on its extraction
    * - R21
      - A wider Gm3 starves the fold branch.
      - serious
-     - Fold sources raised by Gm3's sink current, booked in the input stage.
-     - ripple_range rows at ss_cold
-     - fold branch 8.6 uA a side at ss_cold in a .op of the noise deck at 03b079a, with 6.4 uA Gm3 sinks standing in
+     - Fold sources raised by Gm3's sink current, booked in the input stage, and a vbn
+       reference of two units so that bias mismatch cannot take the margin away
+       (``doc/design_notes.rst``, "Outputs at the supply in one ss_cold sample").
+     - ripple_range rows at ss_cold; ``runs/bias_spread.md``
+     - fold branch 8.6 uA a side at ss_cold in a .op at 03b079a; over 40 mismatch samples at
+       ss_cold the smaller half carries 3.65 uA at least (0.70 uA with one unit, where one
+       sample's outputs sat at the supply)
    * - R22
      - The ripple loop's margin cannot be read in .ac.
      - serious
      - The chop bench prints ``rrl_overshoot_pct``.
-     - chop bench at four corners
-     - under 0.02% in attempt 6
+     - chop bench at four corners, second draws
+     - under 0.2% on CI's 32 samples and on 119 of the 120 second-draw samples; one sample
+       whose step is under the figure's 1 mV floor reads 156.5% from a jump at rrl_en, not
+       from ringing (``rrl_overshoot_small_step`` in ``signoff/pending``)
    * - R23
      - CPU time of a slower ripple loop.
      - serious
      - Unity-gain frequency kept at 11.8 kHz at tt.
      - ``runs/cpu_time.md``
-     - chop about 136 CPU s a run at tt, about 270 s at ss_cold with the extracted kit cells
+     - chop runs took 170 s of wall time on average in CI, which took 21.5 minutes in all
    * - R24
      - tick frozen by chop_en as the plan drew it.
      - serious
@@ -212,4 +235,5 @@ whole ``signoff run signoff/espalto.toml`` recorded in ``runs/signoff.md``.
      - minor
      - Explained in ``doc/design_notes.rst`` ("Output common-mode spread"), no change.
      - chop bench ``output_cm_v``
-     - to be stated in the datasheet
+     - within a corner up to 66 mV (0.738 to 0.804 V at ss_hot); 0.74 to 0.99 V over the
+       corners. To be stated in the datasheet

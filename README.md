@@ -26,39 +26,43 @@ stage's offset current at the fold nodes with a correction transconductor (Gm3).
 
 ## Results
 
-Every figure below is from the schematic: xschem leaf cells with junction areas and estimated wire
-loads, and the clock generator's kit cells from the kit's extracted layout, simulated in ngspice by
-`signoff`. None is from an extracted input stage or the model yet. The run is `make signoff` on
-commit 7ec508b, which signs off `signoff/espalto.toml`, `signoff/ripple_range.toml` and
-`signoff/clockgen.toml`, recorded in [runs/signoff.md](runs/signoff.md) with every corner and
-sample. The worst value over the corners and samples that the row names is shown. The rows of
-the two project configurations (ripple-loop range and clock generator) follow the locked rows.
-The offset and ripple rows are judged on CI's fixed draw of 8 samples a corner. Other draws at
-ss_cold, ss_hot and ff_hot, stopped at 24 of their 30 samples, are in
-[runs/second_draws.md](runs/second_draws.md).
+Every figure below is from `.ci/run` on a clean clone of commit 6c5543e, which signs off the four
+configurations in `signoff/` side by side, recorded in [runs/signoff.md](runs/signoff.md) with
+every corner and sample. In the whole circuit (`signoff/espalto.toml`) and the ripple-loop range
+bench (`signoff/ripple_range.toml`) the input stage is the C-only extraction of its drawn layout,
+the clock generator's kit cells come from the kit's extracted layout, and the bias, second stage,
+CMFB, ripple loop and feedback network are their xschem schematics with estimated wire loads;
+the Source column says so. signoff's own table calls such a run "on the schematic" because some
+cells are schematics. The worst value over the corners and samples that the row names is shown.
+The rows of the three project configurations (ripple-loop range, input stage alone, clock
+generator) follow the locked rows. The offset and ripple rows are judged on CI's fixed draw of 8
+samples a corner. A second draw of 30 samples at ss_cold (two draws), ss_hot and ff_hot on the
+same design, [runs/second_draws.md](runs/second_draws.md), met both rows on all 120 samples
+(worst offset -22.64 uV, least ripple reduction 24.38 dB).
 
 | Row | Limit | Worst figure | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 dB | 39.992 dB | tt | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 dB | 39.707 dB | ss_cold | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Input offset without trim, every mismatch sample | at least -30, at most 30 uV | 15.778 uV | ff_hot sample 6 | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 dB | 49.984 dB | ss_hot sample 6 | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Output ripple reduction, stretch goal | at least 30 dB | 49.984 dB | ss_hot sample 6 | met (stretch) | schematic | runs/signoff.md, signoff/espalto.toml |
-| Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 nV/rtHz | 32.975 nV/rtHz | ss_hot | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Closed-loop -3 dB bandwidth | at least 20 kHz | 45.29 kHz | ss_hot | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 us | 30.41 us | ss_hot | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 us | 32.727 us | ss_hot | met (stretch) | schematic | runs/signoff.md, signoff/espalto.toml |
-| Active supply current | at most 240 uA | 205.34 uA | tt | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Power-down supply current | at most 500 nA | 119.6 nA | ff_hot | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Phase margin of the differential feedback loop | at least 45 deg | 101.47 deg | tt | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Phase margin of the common-mode feedback loop | at least 45 deg | 57.706 deg | tt | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 deg | 82.501 deg | ff_hot | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Start-up from the supply ramp to 0.1% of the final output | at most 1000 us | 56.474 us | ss_hot | met | schematic | runs/signoff.md, signoff/espalto.toml |
-| Output ripple at 200 kHz, loop off over loop on, with 10 mV of input-pair offset in either sign | at least 20 dB | 70.912 dB | ss_hot offset_mv=-10 | met | schematic | runs/signoff.md, signoff/ripple_range.toml |
-| Input offset left by the ripple loop, with 10 mV of input-pair offset in either sign | at least -30, at most 30 uV | -0.6479 uV | ss_hot offset_mv=10 | met | schematic | runs/signoff.md, signoff/ripple_range.toml |
+| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 dB | 39.992 dB | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 dB | 39.707 dB | ss_cold | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Input offset without trim, every mismatch sample | at least -30, at most 30 uV | 14.13 uV | ss_cold sample 1 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 dB | 32.739 dB | tt sample 8 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Output ripple reduction, stretch goal | at least 30 dB | 32.739 dB | tt sample 8 | met (stretch) | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 nV/rtHz | 33.012 nV/rtHz | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Closed-loop -3 dB bandwidth | at least 20 kHz | 44.826 kHz | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 us | 30.77 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 us | 32.923 us | ss_hot | met (stretch) | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Active supply current | at most 240 uA | 211.41 uA | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Power-down supply current | at most 500 nA | 120.36 nA | ff_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Phase margin of the differential feedback loop | at least 45 deg | 101.42 deg | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Phase margin of the common-mode feedback loop | at least 45 deg | 62.338 deg | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 deg | 82.507 deg | ff_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Start-up from the supply ramp to 0.1% of the final output | at most 1000 us | 58.998 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Output ripple at 200 kHz, loop off over loop on, with 10 mV of input-pair offset in either sign | at least 20 dB | 70.12 dB | ss_hot offset_mv=10 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/ripple_range.toml |
+| Input offset left by the ripple loop, with 10 mV of input-pair offset in either sign | at least -30, at most 30 uV | 1.5414 uV | ss_hot offset_mv=-10 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/ripple_range.toml |
+| Systematic input offset of the drawn stage, choppers held in ph1, against the specification's input offset limit | at least -30, at most 30 uV | -0.01494 uV | tt | met | drawn stage, extracted | runs/signoff.md, signoff/input_stage.toml |
 | Chopper phase pulses shorter than 2 us, over stops, starts and power-down | at most 0 | 0 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
-| Non-overlap of ph1 and ph2 at half swing, both gaps, every edge | at least 1 ns | 2.3 ns | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
-| Non-overlap of ph1 and ph2 from 10% to 10% of the swing | at least 0 ns | 1.7 ns | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| Non-overlap of ph1 and ph2 at half swing, both gaps, every edge | at least 1 ns | 1.5 ns | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| Non-overlap of ph1 and ph2 from 10% to 10% of the swing | at least 0 ns | 0.9 ns | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
 | Falling phase edges measured, exactly the 30 that the bench's modes allow | at least 30, at most 30 | 30 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
 | Phases not held straight (ph1 high, ph2 low) while chopping is off or in power-down | at most 0 | 0 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
 | tick pulses in power-down | at most 0 | 0 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
@@ -66,7 +70,7 @@ ss_cold, ss_hot and ff_hot, stopped at 24 of their 30 samples, are in
 | Latest rise of cint_on after wake, in ticks, -1 for a rise off a tick edge | at least 2, at most 2 | 2 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
 | Earliest rise of cint_on after wake, in ticks | at least 2 | 2 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
 | Wrong static levels of int_rst, cint_on and pd_b in each mode | at most 0 | 0 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
-| Clock generator current in power-down, clk running | at most 100 nA | 46.095 nA | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
+| Clock generator current in power-down, clk running | at most 100 nA | 46.004 nA | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
 | Model against transistors, wake-up time | at most 15 % | not measured | | not built yet | none | no bench yet |
 | Sequencer bench failures | at most 0 | not measured | | not built yet | none | no bench yet |
 | Sequencer outputs unknown after reset | at most 0 | not measured | | not built yet | none | no bench yet |
@@ -126,20 +130,27 @@ one corner, for example `make sim BENCH=chop CORNER=ss_cold`.
 | layout/ | the Magic script that draws the input stage with the kit's device generators |
 | benches/ | ngspice testbenches; `clockgen.sp` is the clock generator's bench in `signoff/clockgen.toml`, and `rrl_unit.sp` is a block bench, run outside CI with `signoff sim benches/blocks.toml rrl_unit --corner CORNER` |
 | espalto/ | measurement code that the benches' post scripts run |
-| tests/ | pytest tests of the measurement code, inputs in tests/cases/ |
-| signoff/ | the locked limits, the sign-off configurations (`espalto.toml` for the whole circuit, `clockgen.toml` for the clock generator) and the open items |
-| runs/ | recorded runs |
-| doc/ | design review and design notes |
+| tests/ | pytest tests of the measurement code, inputs in tests/cases/; `tests/faults/` holds the planted layout fault that `signoff/input_stage.toml` applies to a copy |
+| signoff/ | the locked limits, the sign-off configurations (`espalto.toml` for the whole circuit, `ripple_range.toml` for the ripple loop's correction range, `input_stage.toml` for the drawn input stage alone, `clockgen.toml` for the clock generator) and the open items |
+| runs/ | recorded runs, and the scripts that made their tables (`draw_table.py`, `bias_spread.py`) |
+| doc/ | design review, design notes, and the layout plot with the script that draws it (`plot_layout.py`) |
 
 ## Status
 
-This is the second release in progress. The clock generator is simulated from the kit's extracted
-cells with wire loads, static gate latches and a wake counter on alternate tick edges
-(`signoff/clockgen.toml`), the ripple loop corrects plus and minus 10 mV of pair offset at every
-corner (`signoff/ripple_range.toml`), the input stage's sinks and fold sources were lengthened for
-noise, and its schematic is redrawn with wires. The results table above is this release's run on
-the schematic. The crossing corners are in `runs/crossings.md` and `runs/crossings_clockgen.md`.
-The input stage is now drawn (`layout/espalto_input_stage.tcl`, built by `make layout`) and
-signed off alone in `signoff/input_stage.toml`, and every whole-circuit bench simulates its
-C-only extraction. The results table above is still the run on the schematic. CI's time and
-everything of the third release are listed in `signoff/pending`.
+This is the second release. The clock generator is simulated from the kit's extracted cells with
+wire loads, static gate latches, a wake counter on alternate tick edges whose clock is held once
+the integrators are reconnected, and a four-cell non-overlap chain (`signoff/clockgen.toml`). The
+ripple loop corrects plus and minus 10 mV of pair offset at every corner
+(`signoff/ripple_range.toml`). The input stage is drawn by `layout/espalto_input_stage.tcl`
+(`make layout`, 8307.6 um2, plot in `doc/input_stage_layout.png`), signed off alone with DRC, LVS,
+its offset row and a planted layout fault in `signoff/input_stage.toml`, and every whole-circuit
+bench simulates its C-only extraction. The vbn reference is two units, so that the tail's
+mismatch against the fold sources cannot starve the fold branch (`runs/bias_spread.md`). The
+crossing corners are in `runs/crossings.md` and `runs/crossings_clockgen.md`. CI ran in 21.5
+minutes on 8 cores (`runs/cpu_time.md`).
+
+Still open, as listed in `signoff/pending`: the ripple loop's floor (3 uV wanted, 3.6 to 126 uV
+on the extracted stage, though the ripple row itself is met on every sample), one small-step
+sample whose integrator overshoot figure reads 156%, and everything of the third release (the
+real-number model, the test-mode sequencer and its flow, the production test, the datasheet and
+two more planted faults).

@@ -1,5 +1,37 @@
 # CPU time of the benches
 
+## Clean-clone CI with the extracted input stage
+
+`.ci/run` on a clean clone of commit 6c5543e (`runs/signoff.md`) took 21 minutes 34 seconds of
+wall time and 8,994 s of user time (150 CPU minutes) on the 8-core build machine with nothing
+else running, against the 25 minutes that CI must stay under. The same run at commit 874c8e1
+took 48 minutes while other runs shared the machine, and `make signoff` at 7ec508b took 41
+minutes and 271 CPU minutes. The extracted input stage adds no time that shows: the gated wake
+counter and four-cell chain cut each chop run by about a quarter (below), and the second
+release's shorter windows hold.
+
+Wall time of each run in that CI run, from the modification times of each run folder's
+`run.sp` (written when the run starts) and its last log, with the four configurations side
+by side and up to about 20 runs sharing the 8 cores. Start and end are counted from the first
+run's start.
+
+| Configuration | Bench | Runs | Mean wall time | Longest | First start | Last end |
+|---|---|---|---|---|---|---|
+| espalto | chop | 32 | 170 s | 466 s | 7 s | 946 s |
+| espalto | gain | 4 | 379 s | 401 s | 7 s | 408 s |
+| espalto | noise | 4 | 5 s | 5 s | 827 s | 838 s |
+| espalto | bw | 4 | 3 s | 3 s | 834 s | 840 s |
+| espalto | wake | 4 | 429 s | 439 s | 839 s | 1286 s |
+| espalto | supply | 2 | 137 s | 144 s | 902 s | 1053 s |
+| espalto | stab | 4 | 2 s | 3 s | 926 s | 936 s |
+| clockgen | clockgen | 4 | 283 s | 308 s | 6 s | 314 s |
+| ripple_range | ripple_range | 8 | 476 s | 505 s | 7 s | 512 s |
+| input_stage | offset | 3 | 1 s | 1 s | 0 s | 1 s |
+
+The four wake runs still start last, 14 minutes in, and set the end of the run. CPU time of
+single runs on a quiet machine was not measured again on this commit; the figures below are
+from the commits they name.
+
 ## Gated wake counter and four-cell chain
 
 The wake counter's clock is held high once cint_on is high, and the non-overlap chain has four

@@ -1,5 +1,96 @@
 # Sign-off runs
 
+## Second release, extracted input stage
+
+`.ci/run` on a clean clone of commit 6c5543e (`git clone` into /tmp, empty HOME), 2026-12-24,
+on the 8-core build machine with nothing else running. It calls `make check`, which runs the
+unit tests and then `signoff run` on `signoff/espalto.toml`, `signoff/clockgen.toml`,
+`signoff/input_stage.toml` and `signoff/ripple_range.toml` side by side. It exited 0 after
+21 minutes 34 seconds of wall time and 8,994 s of user time (`/usr/bin/time -v` around it).
+
+In `signoff/espalto.toml` and `signoff/ripple_range.toml` the input stage is the C-only
+extraction of its drawn layout (`make layout`), the clock generator's kit cells come from the
+kit's extracted layout, and the other leaf cells (bias, second stage, CMFB, ripple loop,
+feedback) are their xschem schematics with estimated wire loads. signoff prints "met on the
+schematic" for any run in which some cell is a schematic. The last lines were
+
+    SIGNOFF PASS clockgen: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+    SIGNOFF OPEN espalto (not signed off): 0 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+    SIGNOFF PASS input_stage: 5 passed; not applicable: lock, lef, rebuilt, goals
+    SIGNOFF PASS ripple_range: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+
+The open items of `espalto` are the six rows of the third release, which have no bench yet and
+stand in `signoff/pending`. The lock check reads N/A in a clean clone because no
+`../shared/lock` lies beside it; `signoff lock` in the working checkout, beside the lock,
+printed `LOCK PASS` (0 of 1 locked files missing or changed) on the same commit. The tables
+below are copied unchanged from each run's `build/signoff/NAME/spec/table.md`, which signoff
+writes.
+
+### signoff/espalto.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 | 39.992 | dB | tt | 39.992 | 39.992 | met on the schematic |
+| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 | 39.707 | dB | ss_cold | 39.707 | 40.132 | met on the schematic |
+| Input offset without trim, every mismatch sample | at least -30, at most 30 | 14.13 | uV | ss_cold sample 1 | -8.9536 | 14.13 | met on the schematic |
+| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 | 32.739 | dB | tt sample 8 | 32.739 | 87.059 | met on the schematic |
+| Output ripple reduction, stretch goal | at least 30 | 32.739 | dB | tt sample 8 | 32.739 | 87.059 | met on the schematic (stretch) |
+| Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 | 33.012 | nV/rtHz | ss_hot | 22.603 | 33.012 | met on the schematic |
+| Closed-loop -3 dB bandwidth | at least 20 | 44.826 | kHz | ss_hot | 44.826 | 74.302 | met on the schematic |
+| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 | 30.77 | us | ss_hot | 21.741 | 30.77 | met on the schematic |
+| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 | 32.923 | us | ss_hot | 24.602 | 32.923 | met on the schematic (stretch) |
+| Active supply current | at most 240 | 211.41 | uA | tt | 211.41 | 211.41 | met on the schematic |
+| Power-down supply current | at most 500 | 120.36 | nA | ff_hot | 120.36 | 120.36 | met on the schematic |
+| Phase margin of the differential feedback loop | at least 45 | 101.42 | deg | tt | 101.42 | 103.37 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 62.338 | deg | tt | 62.338 | 65.968 | met on the schematic |
+| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 | 82.507 | deg | ff_hot | 82.507 | 84.711 | met on the schematic |
+| Start-up from the supply ramp to 0.1% of the final output | at most 1000 | 58.998 | us | ss_hot | 48.764 | 58.998 | met on the schematic |
+| Model against transistors, wake-up time | at most 15 |  | % |  |  |  | not measured |
+| Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
+| Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+
+The chop bench's other figures over its 32 runs (`python3 runs/draw_table.py` on the run's
+folder): every sample counted its 28 ticks and held cint_on at VDD, the loop-on ripple was
+3.6 to 126 uV, the integrator settled in 7.7 to 68.4 us and its overshoot read 0.0001 to
+0.19%. The wake bench read a Cint droop of 0.010 to 0.045 mV over 1 ms of power-down at the
+four corners, and the noise bench a CH1 on-resistance of 331 Ohm at ss_cold and 538 Ohm at
+ss_hot.
+
+### signoff/clockgen.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Chopper phase pulses shorter than 2 us, over stops, starts and power-down | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Non-overlap of ph1 and ph2 at half swing, both gaps, every edge | at least 1 | 1.5 | ns | ff_hot | 1.5 | 3.7 | met |
+| Non-overlap of ph1 and ph2 from 10% to 10% of the swing | at least 0 | 0.9 | ns | ff_hot | 0.9 | 2.5 | met |
+| Falling phase edges measured, exactly the 30 that the bench's modes allow | at least 30, at most 30 | 30 |  | tt | 30 | 30 | met |
+| Phases not held straight (ph1 high, ph2 low) while chopping is off or in power-down | at most 0 | 0 |  | tt | 0 | 0 | met |
+| tick pulses in power-down | at most 0 | 0 |  | tt | 0 | 0 | met |
+| tick pulses while chopping is off, one for each of the 4 clk periods | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met |
+| Latest rise of cint_on after wake, in ticks, -1 for a rise off a tick edge | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met |
+| Earliest rise of cint_on after wake, in ticks | at least 2 | 2 |  | tt | 2 | 2 | met |
+| Wrong static levels of int_rst, cint_on and pd_b in each mode | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Clock generator current in power-down, clk running | at most 100 | 46.004 | nA | ff_hot | 24.133 | 46.004 | met |
+
+### signoff/input_stage.toml
+
+DRC, LVS, the extraction and the planted layout fault (`tests/faults/ch1_crossed.patch`, which
+LVS caught) passed. The drawn stage's area is 8307.6 um2.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Systematic input offset of the drawn stage, choppers held in ph1, against the specification's input offset limit | at least -30, at most 30 | -0.01494 | uV | tt | -0.01494 | 3.7603e-06 | met |
+
+### signoff/ripple_range.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output ripple at 200 kHz, loop off over loop on, with 10 mV of input-pair offset in either sign | at least 20 | 70.12 | dB | ss_hot offset_mv=10 | 70.12 | 95.341 | met on the schematic |
+| Input offset left by the ripple loop, with 10 mV of input-pair offset in either sign | at least -30, at most 30 | 1.5414 | uV | ss_hot offset_mv=-10 | -0.45842 | 1.5414 | met on the schematic |
+
 ## Second release, schematic
 
 `make signoff` on commit 7ec508b, 2026-12-23, on the 8-core build machine, which runs `signoff run`
