@@ -70,7 +70,10 @@ because the integrator's step is that small. The ripple-range bench, which also 
 With 10 mV of emulated pair offset in either sign it read 81.79 dB of ripple reduction at
 least and 0.98 uV of offset at most, so both of its rows were met at tt. The ss_cold, ss_hot
 and ff_hot corners were not run on the extracted stage, neither for the whole circuit nor for
-the ripple-range bench.
+the ripple-range bench. Those corners were run later, on commit 6c5543e
+(the clock generator's gated wake counter and the two-unit vbn reference added), by CI's
+clean-clone run, which met every built row at all four corners on the extracted stage
+(`runs/signoff.md`).
 
 ## Runs that led to the layout
 

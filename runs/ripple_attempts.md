@@ -94,3 +94,15 @@ quadrature part at 85 C has no path found yet, so `signoff/pending` lists it as 
 with this best figure. The ripple row of 20 dB and its 30 dB stretch are met on every sample
 of the fixed draw, but a sample with under about 0.23 mV of loop-off ripple at ff_hot could read
 under 20 dB.
+
+## On the extracted stage
+
+No attempt was made after attempt 7. With the drawn input stage's extraction in the whole
+circuit, CI's run on commit 6c5543e (`runs/signoff.md`) read a loop-on ripple of 3.6 to 18 uV at
+ss_cold, 12 to 31 uV at tt, 8.0 to 126 uV at ss_hot and 9.3 to 31 uV at ff_hot over its eight
+samples a corner. At ff_hot that is above attempt 7's 4.3 to 22.6 uV on the schematic stage,
+though the clock generator and the bias also changed in between, so the share of the layout
+was not separated. ss_hot reads the highest floor. The ripple row was met on every sample (least 32.7 dB at tt sample 8), and on the 120
+samples of the second draws (least 24.4 dB, `runs/second_draws.md`). The floor stays open as
+`ripple_floor` in `signoff/pending`, with this record as its best figure and analysis.
+
