@@ -16,6 +16,80 @@ that an including file adds, so no other change was needed.
 | tt_cold | tt | 1.8 | -40 | nominal |
 | tt_hot | tt | 1.8 | 85 | nominal |
 
+## Runs on commit 6c5543e, the design that CI signs off
+
+The crossing corners were run again on commit 6c5543e (extracted input stage, the clock
+generator's gated wake counter and four-cell chain, the two-unit vbn reference), with
+`make netlists layout` first and the same three configuration files, six corners side by side:
+
+    signoff sim benches/crossings.toml gain noise bw stab supply --corner NAME -j 1 --out build/x3/x_NAME
+    signoff sim benches/crossings_clockgen.toml clockgen --corner NAME -j 1 --out build/x3/cgx_NAME
+    signoff sim benches/crossings.toml chop --corner NAME --samples 2 -j 1 --out build/x3/xc_NAME
+    signoff sim benches/crossings_blocks.toml rrl_unit --corner NAME --out build/x3/xr_NAME
+
+Every run's `run.log` and `post.log` were searched for time steps too small, singular
+matrices, aborts and values of nan; none was found. Every row that a locked corner judges is
+met at every crossing corner. gain_tt and iq_active are held to tt and iq_pd to ff_hot, so
+their figures here are for reference: gain_tt falls outside its tt band at ss_cold_hv
+(39.709 dB) and ff_hot_rc (40.204 dB), inside the band of the gain row, as before. The offset
+and ripple rows were judged on two samples (signoff's default draw, seeds 1 and 2), and the
+worst of the two is given.
+
+Whole circuit (figures as `signoff sim` printed them):
+
+| Row | ss_cold_hv | ff_hot_lv | ff_hot_rc | ss_cold_rc | tt_cold | tt_hot |
+|---|---|---|---|---|---|---|
+| gain_tt | 39.7088 | 39.8878 | 40.204 | 40.0549 | 39.9524 | 40.0355 |
+| gain | 39.7088 | 39.8878 | 40.204 | 40.0549 | 39.9524 | 40.0355 |
+| noise | 22.3127 | 30.4946 | 33.5821 | 25.1965 | 24.1158 | 31.6937 |
+| bandwidth | 81.8303 | 56.862 | 46.7488 | 56.8535 | 67.9242 | 52.2788 |
+| iq_active | 210.636 | 211.06 | 220.799 | 196.57 | 205.617 | 216.21 |
+| iq_pd | 30.2979 | 70.3276 | 115.612 | 24.0119 | 27.1281 | 40.3316 |
+| pm_main | 101.102 | 104.452 | 100.815 | 100.009 | 100.132 | 102.508 |
+| pm_cmfb | 62.9177 | 66.5586 | 62.2563 | 62.945 | 61.4254 | 63.8027 |
+| pm_rrl | 84.4648 | 82.6749 | 82.6283 | 84.7975 | 84.2807 | 82.9117 |
+
+Chop bench, worst of two samples:
+
+| Row | ss_cold_hv | ff_hot_lv | ff_hot_rc | ss_cold_rc | tt_cold | tt_hot |
+|---|---|---|---|---|---|---|
+| offset | 13.1767 | 10.0213 | 8.69944 | 12.2154 | 12.2234 | 9.44441 |
+| ripple | 60.2443 | 55.9963 | 53.6907 | 70.3615 | 60.1077 | 58.6328 |
+| ripple_stretch | 60.2443 | 55.9963 | 53.6907 | 70.3615 | 60.1077 | 58.6328 |
+
+Every chop sample counts its 28 ticks, holds cint_on at VDD from 60 us on (1.979 V at
+ss_cold_hv and ff_hot_rc, 1.619 V at ff_hot_lv and ss_cold_rc, 1.799 V at tt_cold and tt_hot),
+keeps its output common mode within 0.09 V of VDD/2, and reads under 0.1% of integrator
+overshoot. The loop-on ripple is 3.0 to 54.6 uV. So the cint_on drop at ff_hot_rc described
+below, on the earlier design, does not occur.
+
+Clock generator bench (`benches/crossings_clockgen.toml`):
+
+| Row | ss_cold_hv | ff_hot_lv | ff_hot_rc | ss_cold_rc | tt_cold | tt_hot |
+|---|---|---|---|---|---|---|
+| runt_phases | 0 | 0 | 0 | 0 | 0 | 0 |
+| nonoverlap | 2 | 2.35 | 1.5 | 3.7 | 2.16 | 2.2 |
+| nonoverlap_strict | 1.2 | 1.5 | 0.9 | 2.5 | 1.3 | 1.47 |
+| phase_edges | 30 | 30 | 30 | 30 | 30 | 30 |
+| held_phases | 0 | 0 | 0 | 0 | 0 | 0 |
+| tick_pd | 0 | 0 | 0 | 0 | 0 | 0 |
+| tick_chop_off | 4 | 4 | 4 | 4 | 4 | 4 |
+| cint_on_delay | 2 | 2 | 2 | 2 | 2 | 2 |
+| cint_on_delay_min | 2 | 2 | 2 | 2 | 2 | 2 |
+| levels | 0 | 0 | 0 | 0 | 0 | 0 |
+| iq_pd | 30.3949 | 29.6082 | 46.0044 | 24.1331 | 27.3248 | 30.6463 |
+
+The least non-overlap, 1.5 ns at half swing and 0.9 ns from 10% to 10%, is at ff_hot_rc, the
+same as at the locked ff_hot. rrl_unit gave the same figures as on commit 94998e0 to the
+printed digits that were compared (pm_int_dm_deg 100.36 to 107.06, pm_int_cm_deg 82.84 to
+84.61), since the ripple loop's schematic did not change.
+
+Not run on this commit: the wake bench (10 to 15 CPU minutes a corner), and the ripple_range
+bench, whose emulated offset current needs each corner's pair gm, which the crossing corners
+do not state.
+
+## Runs on commit 94998e0
+
 Every figure in this record is from the schematic (netlists from `make netlists`, xschem 3.4.7)
 and ngspice-45, with the sign-off options (`method=gear`). The runs were made on 2026-12-23 on
 commit 94998e0, with the two configuration files above in the working tree. They were committed

@@ -9,6 +9,10 @@ The clock generator bench ran at six corners beyond the four of `signoff/clockge
 on commit e23b7a1 (later commits change only comments and documents), three corners at a
 time. The wake counter is the three-flop counter on alternate tick edges.
 
+The bench ran again at these corners on commit 6c5543e, with the gated wake counter and the
+four-cell non-overlap chain, and met every row there (`runs/crossings.md`, "Runs on commit
+6c5543e"; least non-overlap 1.5 ns at ff_hot_rc). The table further down is the earlier run.
+
 | Corner | Process | vdd (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
 | ss_cold_hv | ss | 1.98 | -40 | low |
