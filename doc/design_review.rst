@@ -189,8 +189,9 @@ four draws of 30 chop samples on the same design in ``runs/second_draws.md``.
        chain.
      - ``signoff/clockgen.toml`` at the four corners; the two ss_cold draws of 30 in the
        second draws
-     - every clock-generator row met (least non-overlap 1.5 ns at ff_hot); all 60 ss_cold
-       samples and the 60 others count their 28 ticks and hold cint_on
+     - every clock-generator row met (least non-overlap 1.5 ns at ff_hot), also at the six
+       crossing corners (``runs/crossings.md``); all 60 ss_cold samples and the 60 others
+       count their 28 ticks and hold cint_on
    * - R20
      - Schematics drawn as device grids.
      - serious
