@@ -55,12 +55,20 @@ def chop_figures(args):
     settle = measure.settling_time(time, vint, args.fchop, args.t_on, final, 0.02,
                                    step=final - initial, floor=1e-3)
 
-    # overshoot of the same step, the ripple loop's margin
-    overshoot = measure.step_overshoot(time, vint, args.fchop, args.t_on, initial, final, floor=1e-3)
+    # Overshoot, the ripple loop's margin, taken from where the loop starts. While rrl_en is
+    # low the reset switches hold each integrator at unity gain and an equalising switch ties
+    # the two outputs together; at release each output steps to its own OTA's offset, within
+    # a fraction of a period. So the loop's step runs from the mean of the first whole period
+    # after t_on, and rrl_release_step_mv prints that change against the period before t_on:
+    # the two OTAs' offset difference and whatever the loop moved within that period.
+    period = 1.0 / args.fchop
+    loop_start = measure.period_mean(time, vint, args.fchop, 1, args.t_on + period)
+    overshoot = measure.step_overshoot(time, vint, args.fchop, args.t_on + period / 2, loop_start, final,
+                                       floor=1e-3)
 
     return [("offset_uv", offset * 1e6), ("ripple_off_mv", off * 1e3), ("ripple_on_mv", on * 1e3),
             ("ripple_reduction_db", reduction), ("rrl_settle_us", settle * 1e6),
-            ("rrl_overshoot_pct", overshoot)]
+            ("rrl_overshoot_pct", overshoot), ("rrl_release_step_mv", (loop_start - initial) * 1e3)]
 
 
 def wake_figures(args):

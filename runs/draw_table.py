@@ -9,7 +9,8 @@ import re
 import sys
 
 FIGURES = ["tick_count", "cint_on_min_v", "output_cm_v", "offset_uv", "ripple_off_mv",
-           "ripple_on_mv", "ripple_reduction_db", "rrl_settle_us", "rrl_overshoot_pct"]
+           "ripple_on_mv", "ripple_reduction_db", "rrl_settle_us", "rrl_overshoot_pct",
+           "rrl_release_step_mv"]
 PATTERN = re.compile(r"^([a-z_]+)\s*=\s*([-+0-9.eE]+)")
 
 
@@ -50,7 +51,7 @@ def table(out):
     # summarise the rows' figures
     print()
     for name in ("offset_uv", "ripple_reduction_db", "ripple_on_mv", "tick_count", "cint_on_min_v",
-                 "rrl_settle_us", "rrl_overshoot_pct"):
+                 "rrl_settle_us", "rrl_overshoot_pct", "rrl_release_step_mv"):
         column = [values[name] for values in rows]
         print(f"- {name}: {min(column):.4g} to {max(column):.4g}")
     print()

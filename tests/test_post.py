@@ -1,5 +1,6 @@
 # Post script tests
 
+import math
 import os
 import re
 import subprocess
@@ -49,7 +50,7 @@ def test_chop(run_folder, capsys):
     code, figures, _ = run(CHOP, capsys)
     assert code == 0
     assert list(figures) == ["offset_uv", "ripple_off_mv", "ripple_on_mv", "ripple_reduction_db", "rrl_settle_us",
-                             "rrl_overshoot_pct"]
+                             "rrl_overshoot_pct", "rrl_release_step_mv"]
     assert figures["offset_uv"] == pytest.approx(12.0, abs=0.01)
 
     # 30 mV triangle before t_on, 3 mV sine after it
@@ -62,6 +63,23 @@ def test_chop(run_folder, capsys):
 
     # a first-order rise has no overshoot
     assert figures["rrl_overshoot_pct"] == pytest.approx(0.0, abs=0.01)
+
+    # first period's mean of 50 mV * (1 - exp(-t / 2 us)): 50 mV * (1 - 0.4 * (1 - exp(-2.5)))
+    assert figures["rrl_release_step_mv"] == pytest.approx(31.635, abs=0.01)
+
+
+def test_chop_release_step(run_folder, capsys):
+    # The integrator steps from 0.1 mV to -2 mV at its release, past its final value of -0.2 mV,
+    # then settles with tau 5 us. The loop's overshoot is taken from where it starts, so it
+    # reads none; the release step is the first period's mean against the period before t_on,
+    # where the mean of 1 - exp(-t / 5 us) over 5 us is exp(-1), so -2.1 mV + 1.8 mV * exp(-1) =
+    # -1.438 mV.
+    argv = CHOP.copy()
+    argv[argv.index("chop.txt")] = "chop_release.txt"
+    code, figures, _ = run(argv, capsys)
+    assert code == 0
+    assert figures["rrl_overshoot_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["rrl_release_step_mv"] == pytest.approx((-2.1 + 1.8 * math.exp(-1)), abs=0.005)
 
 
 def test_wake(run_folder, capsys):

@@ -1,6 +1,6 @@
 # Generator of the synthetic bench waveforms
 #
-# This script wrote gain.txt, chop.txt, wake.txt and noise.txt in this folder.
+# This script wrote gain.txt, chop.txt, chop_release.txt, wake.txt and noise.txt in this folder.
 # Run it from anywhere to write them again; the seed is fixed, so the files
 # do not change. The figures each file must give are in tests/test_post.py.
 
@@ -70,6 +70,19 @@ def make_chop():
     write("chop.txt", {"time": time, "vout": vout, "vint": vint})
 
 
+def make_chop_release():
+    # The ripple loop's integrator at a small step: 0.1 mV before t_on, a step to -2 mV at the
+    # release of its reset, then a first-order settling (tau 5 us) to -0.2 mV, ripple on top.
+    # The release step lies past the final value in the direction of the whole step.
+    t_on, end = 50e-6, 120e-6
+    time = time_grid(end, [t_on, t_on + 1e-9], points_per_period=40)
+    released = np.where(time > t_on, 1.0, 0.0)
+    vint = 0.1e-3 + released * (-2.1e-3 + 1.8e-3 * step_response(time, t_on, 5e-6)) \
+        + triangle(time, 0.5e-3)
+    vout = 100 * 12e-6 + triangle(time, 3e-3) * np.where(time <= t_on, 1.0, 0.1)
+    write("chop_release.txt", {"time": time, "vout": vout, "vint": vint})
+
+
 def make_wake():
     # power-up with tau 4 us, power-down at 80 us, wake at 120 us with tau 5 us
     t_pd, t_wake, end = 80e-6, 120e-6, 220e-6
@@ -97,5 +110,6 @@ def make_noise():
 if __name__ == "__main__":
     make_gain()
     make_chop()
+    make_chop_release()
     make_wake()
     make_noise()
