@@ -613,10 +613,36 @@ integrator output jumps by 1.2 and 1.6 mV in the first period after rrl_en rises
 same sign in both, and then decays to its final value without ringing, in 20 to 30 us. The
 figure takes that jump against the 1 mV floor. A jump of that sign in a sample whose step is
 larger than the jump reads as no overshoot at all, which is why the other 118 samples read
-under 0.13%. The jump is not the loop's margin; its source is not found yet. The release of
-the integrators' reset switches (a native nfet_03v3_nvt of L = 0.5 um beside a pfet_01v8 of
-L = 0.15 um, whose channel charges do not cancel) is the first suspect. It stays open in
-``signoff/pending`` (``rrl_overshoot_small_step``).
+under 0.13%.
+
+Cause, found by experiment on commit eb8feac (runs under ``build/ovs/``, not kept): the deck
+that ``signoff sim signoff/espalto.toml chop --corner ss_cold --samples 2 --seed 12`` writes
+was run again by hand with its seed set to 120025, which is sample 25 of that draw (it read
+the same 156.5%), with the integrator's summing nodes and outputs saved. While rrl_en is low
+the reset switches hold each single-ended integrator OTA at unity gain, and the equalising
+switch MNrst_eq/MPrst_eq ties the two outputs together, so the two OTAs' offsets pull against
+each other and the differential output sits at -0.10 mV. Within 0.5 us of the release each
+output steps to its own OTA's offset: the summing nodes' difference is -1.79 mV just after
+the release and -1.74 to -1.76 mV for the rest of the run, which is the two OTAs' offset
+difference, and the output steps with it to -1.84 mV. The loop then takes the output to its
+final value (-0.16 mV, one-period mean) in about 20 us without ringing. The same deck with the
+equalising switch's gates held off (its devices kept, so that the mismatch draw is the same)
+has no step at the release, because the outputs already sit at -1.98 mV in reset, and reads
+0.03%; but its loop-off ripple grows from 0.107 to 3.13 mV, because Gm3 then sees the OTAs'
+offset difference while the loop is off. So the step is the loop's true starting point, not
+its margin, and not the reset switches' charge. The equalising switch stays: it keeps the
+loop-off ripple of the test mode the amplifier's own.
+
+Fix, in the figure (commit 173cc90): the overshoot is the loop's margin, so it is now taken
+from where the loop starts, the mean of the first whole chopper period after rrl_en rises,
+and the step at the release is printed beside it as ``rrl_release_step_mv`` (that mean
+against the mean of the period before rrl_en rose, so that in a sample with a large loop
+step it also holds what the loop moved within that period). The 10% bar and the 1 mV floor
+are unchanged, and rrl_settle_us still counts from rrl_en. Sample 25 now reads 0.0043% with a
+release step of -1.63 mV, and the four second draws of 30 on commit 173cc90 read under 0.13%
+on all 120 samples (``runs/second_draws.md``). The synthetic case
+``tests/cases/chop_release.txt`` holds such a step at release, past the final value, and must
+read no overshoot.
 
 Noise margin at ss_hot
 ----------------------

@@ -214,11 +214,14 @@ four draws of 30 chop samples on the same design in ``runs/second_draws.md``.
    * - R22
      - The ripple loop's margin cannot be read in .ac.
      - serious
-     - The chop bench prints ``rrl_overshoot_pct``.
-     - chop bench at four corners, second draws
-     - under 0.2% on CI's 32 samples and on 119 of the 120 second-draw samples; one sample
-       whose step is under the figure's 1 mV floor reads 156.5% from a jump at rrl_en, not
-       from ringing (``rrl_overshoot_small_step`` in ``signoff/pending``)
+     - The chop bench prints ``rrl_overshoot_pct``, taken from where the loop starts after
+       the integrators' reset releases, and the step at the release as
+       ``rrl_release_step_mv`` (``doc/design_notes.rst``, "Overshoot figure and the clock
+       generator").
+     - chop bench at four corners, second draws on commit 173cc90
+     - under 0.13% on all 120 second-draw samples (``runs/second_draws.md``); the one sample
+       that read 156.5% before, whose step is under the figure's 1 mV floor, reads 0.0043%,
+       its release step of -1.63 mV being the integrator OTAs' offset difference
    * - R23
      - CPU time of a slower ripple loop.
      - serious

@@ -150,7 +150,6 @@ crossing corners are in `runs/crossings.md` and `runs/crossings_clockgen.md`. CI
 minutes on 8 cores (`runs/cpu_time.md`).
 
 Still open, as listed in `signoff/pending`: the ripple loop's floor (3 uV wanted, 3.6 to 126 uV
-on the extracted stage, though the ripple row itself is met on every sample), one small-step
-sample whose integrator overshoot figure reads 156%, and everything of the third release (the
-real-number model, the test-mode sequencer and its flow, the production test, the datasheet and
-two more planted faults).
+on the extracted stage, though the ripple row itself is met on every sample) and everything of
+the third release (the real-number model, the test-mode sequencer and its flow, the production
+test, the datasheet and two more planted faults).

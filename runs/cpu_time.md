@@ -10,6 +10,10 @@ minutes and 271 CPU minutes. The extracted input stage adds no time that shows: 
 counter and four-cell chain cut each chop run by about a quarter (below), and the second
 release's shorter windows hold.
 
+The same `.ci/run` on a clean clone of commit eb8feac (records and documents changed only)
+took 17 minutes 28 seconds of wall time and 7,188 s of user time (120 CPU minutes), also with
+nothing else running. The per-run times below are those of the run on 6c5543e.
+
 Wall time of each run in that CI run, from the modification times of each run folder's
 `run.sp` (written when the run starts) and its last log, with the four configurations side
 by side and up to about 20 runs sharing the 8 cores. Start and end are counted from the first

@@ -19,6 +19,11 @@ schematic" for any run in which some cell is a schematic. The last lines were
     SIGNOFF PASS input_stage: 5 passed; not applicable: lock, lef, rebuilt, goals
     SIGNOFF PASS ripple_range: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
 
+`.ci/run` ran again on a clean clone of commit eb8feac, which changed only records and
+documents after 6c5543e, on 2026-12-24 with nothing else running: it exited 0 after 17 minutes
+28 seconds of wall time and 7,188 s of user time, with the same four last lines. Every table
+line of its four `table.md` files is the same as in the tables below, compared line by line.
+
 The open items of `espalto` are the six rows of the third release, which have no bench yet and
 stand in `signoff/pending`. The lock check reads N/A in a clean clone because no
 `../shared/lock` lies beside it; `signoff lock` in the working checkout, beside the lock,
