@@ -758,9 +758,10 @@ MN2 is now two 2/1 units (W = 4, nf = 2) and MP2 two 4/2 units (W = 8, nf = 2), 
 reference carries 10 uA at the unit's current density. The operating points of the chop
 deck over seeds 120001 to 120040 at ss_cold (``runs/bias_spread.md``) show that the smaller
 half's fold-branch current now spreads with a standard deviation of 1.42 uA against 1.96 uA,
-and its lowest value is 3.6 uA against 0.70 uA. Widening the single devices instead
-(W = 4, nf = 1) moved the mean from 7.2 to 13.2 uA, a change of the nominal ratio rather than
-of the spread (most likely the kit's width bins, which were not looked up), so the units keep
-their width per finger. Four units would give 1.14 uA but cost 9 uA more
-supply current. The change costs 4.9 uA at tt: iq_active reads 211.4 uA (``signoff sim
-signoff/espalto.toml supply --corner tt`` on the fixed bias).
+and its lowest value is 3.6 uA against 0.70 uA. Widening the single devices instead (MP2
+W = 8 and MN2 W = 4, each of one finger) moved the mean from 7.2 to 13.2 uA, a change of the
+nominal ratio rather than of the spread (most likely the kit's width bins, which were not
+looked up), so the units keep their width per finger. Four units would bring the spread down
+to 1.14 uA but cost 9 uA more supply current. In the same operating points the two units
+raise the mean supply current at ss_cold from 191.3 to 197.1 uA; with them iq_active reads
+211.4 uA at tt in CI's run on commit 6c5543e (``runs/signoff.md``), against the 240 uA row.

@@ -10,7 +10,7 @@ Unless a row names another run, its result is from CI's run on a clean clone of 
 6c5543e, recorded in ``runs/signoff.md``: the input stage is the C-only extraction of its
 drawn layout, the clock generator's kit cells come from the kit's extracted layout, and the
 other leaf cells are xschem schematics with estimated wire loads. "Second draws" means the
-four draws of 30 chop samples on the same design in ``runs/second_draws.md``.
+five draws of 30 chop samples on the same circuit in ``runs/second_draws.md``.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ four draws of 30 chop samples on the same design in ``runs/second_draws.md``.
      - CH2 sits at the first-stage output (o1 to m), so every first-stage device is
        between the choppers.
      - offset row, 8 samples at four corners
-     - -8.95 to 14.13 uV over 32 samples; -22.64 to 18.11 uV over the 120 samples of the
+     - -8.95 to 14.13 uV over 32 samples; -22.64 to 18.11 uV over the 150 samples of the
        second draws
    * - R2
      - A plain switch at 0.81 V and ss_cold is nearly off (160 kOhm), which adds
@@ -111,9 +111,10 @@ four draws of 30 chop samples on the same design in ``runs/second_draws.md``.
      - serious
      - The ripple loop is designed for 40 dB at the worst sample.
      - ripple and ripple_stretch rows
-     - least 32.7 dB over 32 samples; least 24.4 dB over the 120 samples of the second
-       draws, where one sample with almost no offset misses the 30 dB stretch row. The
-       floor itself stays open (``ripple_floor`` in ``signoff/pending``)
+     - least 32.7 dB over 32 samples; least 24.4 dB over the 150 samples of the second
+       draws (40.3 dB at tt), where one ss_cold sample with almost no offset misses the
+       30 dB stretch row. The floor itself stays open (``ripple_floor`` in
+       ``signoff/pending``)
    * - R13
      - A 56 uA tail gives only 0.55 mS of gm1 at ss_hot.
      - minor
@@ -191,14 +192,16 @@ four draws of 30 chop samples on the same design in ``runs/second_draws.md``.
        second draws
      - every clock-generator row met (least non-overlap 1.5 ns at ff_hot), also at the six
        crossing corners (``runs/crossings.md``); all 60 ss_cold samples and the 60 others
-       count their 28 ticks and hold cint_on
+       count their 28 ticks and hold cint_on, as do the 30 of the tt draw
    * - R20
      - Schematics drawn as device grids.
      - serious
-     - The input stage is redrawn with wires and drawn in Magic by
-       ``layout/espalto_input_stage.tcl``; the other leaves follow with the datasheet.
-     - ``runs/input_stage_redraw.md``, ``signoff/input_stage.toml``
-     - netgen: circuits match uniquely, device lines identical; the drawn stage is DRC- and
+     - The input stage and the bias are redrawn with wires, and the input stage is drawn in
+       Magic by ``layout/espalto_input_stage.tcl``; the other four leaves follow with the
+       datasheet.
+     - ``runs/input_stage_redraw.md``, ``runs/bias_redraw.md``, ``signoff/input_stage.toml``
+     - netgen: circuits match uniquely, device lines identical (the bias netlist
+       byte-identical); the drawn stage is DRC- and
        LVS-clean, 8307.6 um2, LVS catches the planted crossed CH1 switch, and every
        whole-circuit bench runs on its extraction
    * - R21
@@ -218,8 +221,8 @@ four draws of 30 chop samples on the same design in ``runs/second_draws.md``.
        the integrators' reset releases, and the step at the release as
        ``rrl_release_step_mv`` (``doc/design_notes.rst``, "Overshoot figure and the clock
        generator").
-     - chop bench at four corners, second draws on commit 173cc90
-     - under 0.13% on all 120 second-draw samples (``runs/second_draws.md``); the one sample
+     - chop bench at four corners, second draws on commits 173cc90 and 30d781a (tt)
+     - under 0.13% on all 150 second-draw samples (``runs/second_draws.md``); the one sample
        that read 156.5% before, whose step is under the figure's 1 mV floor, reads 0.0043%,
        its release step of -1.63 mV being the integrator OTAs' offset difference
    * - R23

@@ -36,9 +36,12 @@ the Source column says so. signoff's own table calls such a run "on the schemati
 cells are schematics. The worst value over the corners and samples that the row names is shown.
 The rows of the three project configurations (ripple-loop range, input stage alone, clock
 generator) follow the locked rows. The offset and ripple rows are judged on CI's fixed draw of 8
-samples a corner. A second draw of 30 samples at ss_cold (two draws), ss_hot and ff_hot on the
-same design, [runs/second_draws.md](runs/second_draws.md), met both rows on all 120 samples
-(worst offset -22.64 uV, least ripple reduction 24.38 dB).
+samples a corner. Second draws of 30 samples on the same circuit,
+[runs/second_draws.md](runs/second_draws.md), at ss_cold (two draws), ss_hot, ff_hot and tt, met
+both rows on all 150 samples (worst offset -22.64 uV, least ripple reduction 24.38 dB). The 30 dB
+stretch of the ripple row is met on CI's draw but missed by one ss_cold sample of the second
+draws, so it is not counted as met. CI ran again on clean clones of commits eb8feac and da73c7f
+and gave the same tables line for line.
 
 | Row | Limit | Worst figure | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|
@@ -46,7 +49,7 @@ same design, [runs/second_draws.md](runs/second_draws.md), met both rows on all 
 | Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 dB | 39.707 dB | ss_cold | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Input offset without trim, every mismatch sample | at least -30, at most 30 uV | 14.13 uV | ss_cold sample 1 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 dB | 32.739 dB | tt sample 8 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Output ripple reduction, stretch goal | at least 30 dB | 32.739 dB | tt sample 8 | met (stretch) | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Output ripple reduction, stretch goal | at least 30 dB | 32.739 dB (CI); 24.38 dB (second draws) | tt sample 8; ss_cold sample 25 of seed 12 | met on CI's draw, missed on a second draw | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml; runs/second_draws.md |
 | Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 nV/rtHz | 33.012 nV/rtHz | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Closed-loop -3 dB bandwidth | at least 20 kHz | 44.826 kHz | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 us | 30.77 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
@@ -144,12 +147,14 @@ ripple loop corrects plus and minus 10 mV of pair offset at every corner
 (`signoff/ripple_range.toml`). The input stage is drawn by `layout/espalto_input_stage.tcl`
 (`make layout`, 8307.6 um2, plot in `doc/input_stage_layout.png`), signed off alone with DRC, LVS,
 its offset row and a planted layout fault in `signoff/input_stage.toml`, and every whole-circuit
-bench simulates its C-only extraction. The vbn reference is two units, so that the tail's
+bench simulates its C-only extraction. The bias schematic is redrawn with wires too
+(`runs/bias_redraw.md`). The vbn reference is two units, so that the tail's
 mismatch against the fold sources cannot starve the fold branch (`runs/bias_spread.md`). The
 crossing corners are in `runs/crossings.md` and `runs/crossings_clockgen.md`. CI ran in 21.5
 minutes on 8 cores (`runs/cpu_time.md`).
 
 Still open, as listed in `signoff/pending`: the ripple loop's floor (3 uV wanted, 3.6 to 126 uV
-on the extracted stage, though the ripple row itself is met on every sample) and everything of
+on the extracted stage, though the ripple row itself is met on every sample, and one sample of
+the second draws misses its 30 dB stretch) and everything of
 the third release (the real-number model, the test-mode sequencer and its flow, the production
 test, the datasheet and two more planted faults).

@@ -12,7 +12,8 @@ release's shorter windows hold.
 
 The same `.ci/run` on a clean clone of commit eb8feac (records and documents changed only)
 took 17 minutes 28 seconds of wall time and 7,188 s of user time (120 CPU minutes), also with
-nothing else running. The per-run times below are those of the run on 6c5543e.
+nothing else running, and on commit da73c7f 21 minutes 35 seconds and 8,951 s (149 CPU
+minutes). The per-run times below are those of the run on 6c5543e.
 
 Wall time of each run in that CI run, from the modification times of each run folder's
 `run.sp` (written when the run starts) and its last log, with the four configurations side

@@ -10,6 +10,12 @@ gated wake counter, the vbn reference of two units):
     signoff sim signoff/espalto.toml chop --corner ss_hot --samples 30 --seed 13 -j 2 --out build/draws2/ss_hot_seed13
     signoff sim signoff/espalto.toml chop --corner ff_hot --samples 30 --seed 14 -j 2 --out build/draws2/ff_hot_seed14
 
+CI's run on commit 6c5543e (`runs/signoff.md`) put the least ripple reduction at tt (sample 8,
+32.74 dB), so a fifth draw of 30 ran at tt on commit 30d781a (the same circuit; only the bias
+schematic's drawing changed, with a byte-identical netlist), alone on the machine:
+
+    signoff sim signoff/espalto.toml chop --corner tt --samples 30 --seed 15 -j 8 --out build/draws3/tt_seed15
+
 The same four commands ran again on commit 173cc90, with `--out build/draws3/...`, after the
 chop bench's post script began to take the ripple loop's overshoot from where the loop starts
 and to print the integrator's step at release as rrl_release_step_mv (design notes, "Overshoot
@@ -31,6 +37,10 @@ and `post.log`. A sample's name ends in the seed and the sample number (120007 i
 of seed 12).
 
 ## Findings
+
+The tt draw of seed 15 met the offset row (-11.68 to 13.24 uV), the ripple row and its 30 dB
+stretch (least 40.29 dB, sample 1), counted 28 ticks and held cint_on at 1.799 V in all 30
+samples, with an overshoot of 0.013 to 0.037%. The findings below are for the other four draws.
 
 - Offset: every one of the 120 samples is within 30 uV. The worst is -22.64 uV (ss_cold,
   seed 11).
@@ -54,7 +64,9 @@ of seed 12).
   movement in the first period as well.
 
 The offset and ripple rows therefore hold on a second draw of 30 at the worst corners of
-CI's draws, and at ss_cold on two draws.
+CI's draws (ss_cold for the offset, tt for the ripple), and at ss_cold on two draws. The
+ripple row's 30 dB stretch does not: ss_cold sample 25 of seed 12 reads 24.38 dB, so the
+stretch goal is not counted as met (`ripple_floor` in `signoff/pending`).
 
 ## Earlier draws
 
@@ -257,4 +269,50 @@ Runs under build/draws3/ff_hot_seed14, 30 samples
 - rrl_settle_us: 5.523 to 45.09
 - rrl_overshoot_pct: 0.00157 to 0.007517
 - rrl_release_step_mv: -12.96 to 7.345
+
+## tt, seed 15
+
+Runs under build/draws3/tt_seed15, 30 samples
+
+| Sample | tick_count | cint_on_min_v | output_cm_v | offset_uv | ripple_off_mv | ripple_on_mv | ripple_reduction_db | rrl_settle_us | rrl_overshoot_pct | rrl_release_step_mv |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_sample_150001 | 28 | 1.799 | 0.8765 | -11.68 | 1.228 | 0.01188 | 40.29 | 6.56 | 0.03661 | -2.256 |
+| tt_sample_150002 | 28 | 1.799 | 0.8963 | 6.911 | 99.51 | 0.03106 | 70.11 | 51.54 | 0.01457 | 11.12 |
+| tt_sample_150003 | 28 | 1.799 | 0.9097 | 1.844 | 18.87 | 0.002288 | 78.32 | 34.71 | 0.01687 | 2.82 |
+| tt_sample_150004 | 28 | 1.799 | 0.8927 | 4.469 | 29.88 | 0.01089 | 68.76 | 42.54 | 0.01844 | 3.127 |
+| tt_sample_150005 | 28 | 1.799 | 0.859 | 0.9647 | 52.34 | 0.01728 | 69.63 | 48.4 | 0.0145 | 5.686 |
+| tt_sample_150006 | 28 | 1.799 | 0.8861 | 6.482 | 28.58 | 0.01218 | 67.41 | 42.64 | 0.01821 | 2.045 |
+| tt_sample_150007 | 28 | 1.799 | 0.892 | -1.935 | 50.56 | 0.02082 | 67.71 | 50.11 | 0.01805 | 4.132 |
+| tt_sample_150008 | 28 | 1.799 | 0.8901 | -0.8359 | 70.52 | 0.03648 | 65.73 | 53.13 | 0.01745 | -6.774 |
+| tt_sample_150009 | 28 | 1.799 | 0.9142 | 7.872 | 10.69 | 0.0102 | 60.41 | 23.4 | 0.01534 | -3.493 |
+| tt_sample_150010 | 28 | 1.799 | 0.9213 | 0.1731 | 62.94 | 0.03724 | 64.56 | 52.18 | 0.01559 | -6.159 |
+| tt_sample_150011 | 28 | 1.799 | 0.9027 | -3.428 | 28.74 | 0.01489 | 65.71 | 42.18 | 0.01676 | 1.582 |
+| tt_sample_150012 | 28 | 1.799 | 0.847 | 13.24 | 34.55 | 0.01903 | 65.18 | 42.78 | 0.01495 | 4.871 |
+| tt_sample_150013 | 28 | 1.799 | 0.8877 | -0.3632 | 56.98 | 0.02909 | 65.84 | 51.23 | 0.01662 | -4.646 |
+| tt_sample_150014 | 28 | 1.799 | 0.899 | 3.33 | 46.67 | 0.01979 | 67.45 | 48.03 | 0.0156 | 3.348 |
+| tt_sample_150015 | 28 | 1.799 | 0.901 | -1.541 | 23.45 | 0.007495 | 69.91 | 38.33 | 0.01384 | 2.051 |
+| tt_sample_150016 | 28 | 1.799 | 0.885 | 0.7794 | 23.13 | 0.008292 | 68.91 | 39.67 | 0.01652 | 1.576 |
+| tt_sample_150017 | 28 | 1.799 | 0.8319 | 4.272 | 63.49 | 0.02562 | 67.88 | 51.73 | 0.01665 | -7.63 |
+| tt_sample_150018 | 28 | 1.799 | 0.8788 | -6.192 | 117.2 | 0.02651 | 72.91 | 51.42 | 0.01438 | 12.74 |
+| tt_sample_150019 | 28 | 1.799 | 0.9134 | 4.738 | 24.58 | 0.00654 | 71.5 | 39.97 | 0.01854 | 2.26 |
+| tt_sample_150020 | 28 | 1.799 | 0.9239 | -9.67 | 63.83 | 0.01243 | 74.21 | 51.94 | 0.01616 | 7.281 |
+| tt_sample_150021 | 28 | 1.799 | 0.9064 | -1.172 | 67.58 | 0.0285 | 67.5 | 51.42 | 0.01467 | -8.161 |
+| tt_sample_150022 | 28 | 1.799 | 0.9247 | -4.355 | 3.453 | 0.02077 | 44.41 | 12.74 | 0.01349 | -0.319 |
+| tt_sample_150023 | 28 | 1.799 | 0.8899 | -5.274 | 33.68 | 0.01287 | 68.35 | 43.65 | 0.0154 | 2.499 |
+| tt_sample_150024 | 28 | 1.799 | 0.8848 | -3.666 | 47.4 | 0.01033 | 73.23 | 46.06 | 0.01297 | 6.281 |
+| tt_sample_150025 | 28 | 1.799 | 0.8952 | -2.129 | 16.13 | 0.02326 | 56.82 | 32.98 | 0.01493 | -2.216 |
+| tt_sample_150026 | 28 | 1.799 | 0.9114 | -4.617 | 21.95 | 0.009213 | 67.54 | 37.77 | 0.01515 | 2.264 |
+| tt_sample_150027 | 28 | 1.799 | 0.8714 | 8.305 | 74.86 | 0.02995 | 67.96 | 52.23 | 0.01506 | -6.445 |
+| tt_sample_150028 | 28 | 1.799 | 0.885 | 4.008 | 72.07 | 0.02657 | 68.67 | 52.28 | 0.01586 | -7.568 |
+| tt_sample_150029 | 28 | 1.799 | 0.8845 | 6.8 | 67.33 | 0.01191 | 75.05 | 51.47 | 0.01512 | 8.591 |
+| tt_sample_150030 | 28 | 1.799 | 0.8854 | -5.867 | 47.65 | 0.01404 | 70.61 | 45.07 | 0.01312 | -9.196 |
+
+- offset_uv: -11.68 to 13.24
+- ripple_reduction_db: 40.29 to 78.32
+- ripple_on_mv: 0.002288 to 0.03724
+- tick_count: 28 to 28
+- cint_on_min_v: 1.799 to 1.799
+- rrl_settle_us: 6.56 to 53.13
+- rrl_overshoot_pct: 0.01297 to 0.03661
+- rrl_release_step_mv: -9.196 to 12.74
 

@@ -24,6 +24,12 @@ documents after 6c5543e, on 2026-12-24 with nothing else running: it exited 0 af
 28 seconds of wall time and 7,188 s of user time, with the same four last lines. Every table
 line of its four `table.md` files is the same as in the tables below, compared line by line.
 
+It ran once more on a clean clone of commit da73c7f, whose chop bench takes the ripple loop's
+overshoot from where the loop starts (design notes, "Overshoot figure and the clock
+generator"): exit 0 after 21 minutes 35 seconds of wall time and 8,951 s of user time, the
+same four last lines, and again every table line the same as below. Its 32 chop samples read
+an overshoot of 0.11% at most.
+
 The open items of `espalto` are the six rows of the third release, which have no bench yet and
 stand in `signoff/pending`. The lock check reads N/A in a clean clone because no
 `../shared/lock` lies beside it; `signoff lock` in the working checkout, beside the lock,
