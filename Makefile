@@ -8,9 +8,9 @@ PYTHON ?= python3
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all netlists layout test typical sim signoff check pending clean
+.PHONY: all netlists layout seq cosim test typical sim signoff check pending clean
 
-all: netlists
+all: netlists seq cosim
 
 netlists: $(NETLISTS)
 
@@ -34,16 +34,49 @@ $(LAYOUT): layout/espalto_input_stage.tcl
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 	@grep 'espalto_input_stage:' build/layout/espalto_input_stage.log
 
+# Synthesise the test-mode sequencer to kit cells for ngspice
+# Synthesis may use only SEQ_CELLS, so every other cell of the Liberty is passed to it as
+# dont_use. Each cell that the netlist uses needs a [[cell]] entry with parasitics = "c" in
+# signoff/espalto.toml, or the supply bench has no model for it. abc hangs with a long TMPDIR.
+SEQ_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQ_CELLS := inv_1 buf_2 nand2_1 nor2_1 and2_1 or2_1 a21oi_2 dfrtp_1 conb_1
+SEQ_DONT_USE = $(addprefix -dont_use ,$(filter-out $(SEQ_CELLS:%=sky130_fd_sc_hd__%), \
+	$(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $(SEQ_LIBERTY) | sort -u)))
+
+seq: build/seq/espalto_seq.spice
+
+build/seq/espalto_seq.v: rtl/espalto_seq.sv
+	@mkdir -p build/seq
+	@printf '%s\n' 'read_liberty -lib $(SEQ_LIBERTY)' 'read_slang $<' 'synth -top espalto_seq -flatten' \
+		'dfflibmap $(SEQ_DONT_USE) -liberty $(SEQ_LIBERTY)' \
+		'abc $(SEQ_DONT_USE) -liberty $(SEQ_LIBERTY)' \
+		'hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO' \
+		'opt_clean -purge' 'check -assert' 'tee -q -o build/seq/cells.txt stat -liberty $(SEQ_LIBERTY)' \
+		'write_verilog -noattr -noexpr $@' > build/seq/synth.ys
+	TMPDIR=/tmp yosys -q -l build/seq/yosys.log -s build/seq/synth.ys
+
+build/seq/espalto_seq.spice: build/seq/espalto_seq.v flow/verilog_to_spice.py
+	$(PYTHON) flow/verilog_to_spice.py $< $@
+
+# Compile the sequencer RTL for ngspice's d_cosim
+COSIM := build/cosim/espalto_seq_cosim.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/espalto_seq_cosim.sv rtl/espalto_seq.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s espalto_seq_cosim -o $@ $^
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Run every bench of the whole circuit at typical and print its figures
-typical: netlists
+typical: netlists seq cosim
 	@status=0; for bench in gain chop noise bw stab wake supply; do \
 		signoff sim $(CONFIG) $$bench --corner tt || status=1; \
 	done; exit $$status
 
-sim: netlists
+sim: netlists seq cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Sign off every configuration in signoff/, then list what is still open
@@ -51,7 +84,7 @@ sim: netlists
 # is printed whole when all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layout
+signoff: netlists layout seq cosim
 	@mkdir -p build/logs && rm -f build/logs/*.log build/logs/*.rc
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
