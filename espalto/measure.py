@@ -306,3 +306,118 @@ def folded_noise(frequency, density, fchop, f=10.0, coverage=0.01):
         if power * (1.0 - weight) < coverage * total:
             return math.sqrt(total), count
         n += 2
+
+
+# Test-mode sequence
+
+def rising_edges(time, values, level):
+    """Times at which values rise through level, interpolated between samples."""
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    low, high = values[index], values[index + 1]
+    fraction = (level - low) / (high - low)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def enable_spans(time, enables, level, settle=20e-9):
+    """Spans of constant logic levels of the enables, as (code, start, end), and a glitch count.
+
+    code is a tuple of 0 and 1 in the order of enables. Changes within settle of the first
+    one form a single change, because the enables of one state change come from separate
+    buffers. A group of changes that ends on the code it started from is counted as a glitch.
+    """
+    if settle < 0:
+        raise MeasureError(f"settle must not be negative, got {settle}")
+    levels = np.column_stack([np.asarray(values, dtype=float) > level for values in enables]).astype(int)
+    changes = np.nonzero((levels[1:] != levels[:-1]).any(axis=1))[0] + 1
+
+    # group the changes of one state change
+    spans, glitches = [], 0
+    code, start = tuple(int(x) for x in levels[0]), float(time[0])
+    k = 0
+    while k < len(changes):
+        first = changes[k]
+        while k + 1 < len(changes) and time[changes[k + 1]] - time[first] <= settle:
+            k += 1
+        after = tuple(int(x) for x in levels[changes[k]])
+        k += 1
+        if after == code:
+            glitches += 1
+            continue
+        spans.append((code, start, float(time[first])))
+        code, start = after, float(time[first])
+    spans.append((code, start, float(time[-1])))
+    return spans, glitches
+
+
+def check_sequence(spans, ticks, normal, states, start=None):
+    """Compare enable spans from start on with one run of a test sequence.
+
+    normal is the code outside the sequence, and states lists (name, code, ticks) in order,
+    so the spans must read normal, each state, then normal to the end of the run. A state's
+    ticks are the tick rising edges inside its span, because every change follows a tick
+    edge by a gate delay. Returns (errors, excess, found): one error for each span with the
+    wrong code, missing or extra, each state with the wrong count, and each leading or
+    trailing span that is not normal; excess is the most ticks by which a state outlasts its
+    count (0 when no state was seen); found maps each state seen in its place to a dict of
+    its span (start, end), its ticks, and the tick edges that started and ended it
+    (start_edge, end_edge), between which its waveforms hold whole periods of the state.
+    """
+    if start is not None:
+        spans = [(code, max(begin, start), end) for code, begin, end in spans if end > start]
+    if not spans:
+        raise MeasureError("no enable span after the start of the check")
+    ticks = np.asarray(ticks, dtype=float)
+    expected = [(None, normal, None)] + list(states) + [(None, normal, None)]
+
+    # walk the spans and the expected sequence side by side
+    errors = abs(len(spans) - len(expected))
+    excess = 0
+    found = {}
+    for (code, begin, end), (name, want, count) in zip(spans, expected):
+        if code != want:
+            errors += 1
+            continue
+        if name is None:
+            continue
+        inside = ticks[(ticks > begin) & (ticks < end)]
+        before = ticks[ticks <= begin]
+        if inside.size != count:
+            errors += 1
+        excess = max(excess, inside.size - count)
+        found[name] = {"start": begin, "end": end, "ticks": int(inside.size),
+                       "start_edge": float(before[-1]) if before.size else begin,
+                       "end_edge": float(inside[-1]) if inside.size else end}
+    return errors, excess, found
+
+
+def tick_means(time, values, fchop, start, end):
+    """Means over each whole chopper period from start up to end."""
+    period = 1.0 / fchop
+    count = int(math.floor((end - start) / period + 1e-6))
+    if count < 1:
+        raise MeasureError(f"no whole period between {start:.6g} s and {end:.6g} s")
+    edges = start + np.arange(count + 1) * period
+    totals = integral_at(time, values, edges)
+    return np.diff(totals) / period
+
+
+def release_drop(time, values, start, end, tau):
+    """Fall of a released pin from start to end, in percent of the fall that its RC load alone gives."""
+    first = value_at(time, values, start)
+    last = value_at(time, values, end)
+    if end <= start or tau <= 0:
+        raise MeasureError("release window and load time constant must be positive")
+    if abs(first) < 1e-3:
+        raise MeasureError(f"pin is at {first * 1e3:.3g} mV when released, so its decay cannot be read")
+    expected = first * (1.0 - math.exp(-(end - start) / tau))
+    return 100.0 * (first - last) / expected
+
+
+def peak_in_window(time, values, start, end):
+    """Largest magnitude of the samples from start up to end."""
+    inside = (time >= start) & (time < end)
+    if not inside.any():
+        raise MeasureError(f"no sample between {start:.6g} s and {end:.6g} s")
+    return float(np.max(np.abs(values[inside])))

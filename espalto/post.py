@@ -141,6 +141,8 @@ def parser():
     sub.add_argument("--f", type=float, default=10.0, help="frequency of the figure in Hz")
     sub.add_argument("--inoise", default="inoise", help="input-referred density column in V/rtHz")
 
+    sequence_arguments(bench)
+
     return top
 
 
@@ -159,6 +161,102 @@ def main(argv=None):
         else:
             print(f"{name} = {value:.6g}")
     return 0
+
+
+# Test-mode sequence
+
+SEQUENCE_NORMAL = (1, 1, 0)
+SEQUENCE_STATES = (("chop_off", (0, 0, 1)), ("rrl_off", (1, 0, 1)), ("loop_on", (1, 1, 1)))
+
+
+def sequence_figures(args):
+    table = load(args)
+    time = table["time"]
+    supply = measure.column(table, args.supply)
+    tick = measure.column(table, args.tick)
+    enables = [measure.column(table, name) for name in (args.chop_en, args.rrl_en, args.atest_en)]
+    vout = measure.column(table, args.vout)
+    atest = measure.column(table, args.atest)
+    integrator = measure.column(table, args.integrator)
+    period = 1.0 / args.fchop
+
+    # read the states from the enables at half the supply
+    level = float(supply.mean()) / 2
+    if level <= 0:
+        raise MeasureError("supply column is not positive")
+    ticks = measure.rising_edges(time, tick, level)
+    spans, glitches = measure.enable_spans(time, enables, level)
+    states = [(name, code, count) for (name, code), count in zip(SEQUENCE_STATES, args.ticks)]
+    errors, excess, found = measure.check_sequence(spans, ticks, SEQUENCE_NORMAL, states, start=args.start)
+    print(f"{args.bench}: {len(ticks)} ticks, spans "
+          + ", ".join(f"{code} {begin * 1e6:.3f}-{end * 1e6:.3f} us" for code, begin, end in spans),
+          file=sys.stderr)
+    figures = [("state_errors", errors + glitches), ("longest_state_excess_ticks", excess)]
+    for name, _ in SEQUENCE_STATES:
+        if name in found:
+            figures.append((f"{name}_ticks", found[name]["ticks"]))
+
+    # output in normal before the strobe and at the end of each state
+    if "chop_off" in found:
+        before = measure.period_mean(time, vout, args.fchop, args.periods, found["chop_off"]["start_edge"])
+        figures.append(("output_mean_normal_mv", before * 1e3))
+    for name, _ in SEQUENCE_STATES:
+        if name in found:
+            mean = measure.period_mean(time, vout, args.fchop, args.periods, found[name]["end_edge"])
+            figures.append((f"output_mean_{name}_mv", mean * 1e3))
+    for name in ("rrl_off", "loop_on"):
+        if name in found:
+            ripple = measure.ripple_amplitude(time, vout, args.fchop, args.periods, found[name]["end_edge"])
+            figures.append((f"output_ripple_{name}_mv", ripple * 1e3))
+
+    # atest against the integrator output over every period of the test states
+    # The first test state starts by charging the tester's 10 pF from the integrator, so its
+    # first periods are left out.
+    if all(name in found for name, _ in SEQUENCE_STATES):
+        difference = atest - integrator
+        worst = 0.0
+        for index, (name, _) in enumerate(SEQUENCE_STATES):
+            begin, end = found[name]["start_edge"], found[name]["end_edge"]
+            if index == 0:
+                begin += args.skip * period
+            means = measure.tick_means(time, difference, args.fchop, begin, end)
+            worst = max(worst, float(abs(means).max()))
+        figures.append(("atest_error_mv", worst * 1e3))
+
+        # correction read at the pin, loop on against ripple loop off
+        reset = measure.period_mean(time, atest, args.fchop, args.periods, found["rrl_off"]["end_edge"])
+        corrected = measure.period_mean(time, atest, args.fchop, args.periods, found["loop_on"]["end_edge"])
+        figures.append(("atest_correction_mv", (corrected - reset) * 1e3))
+
+    # atest released before and after the sequence
+    if "chop_off" in found:
+        idle = measure.peak_in_window(time, atest, args.start, found["chop_off"]["start"])
+        figures.append(("atest_idle_mv", idle * 1e3))
+    if errors == 0:
+        release = found["loop_on"]["end"] + args.release_delay
+        drop = measure.release_drop(time, atest, release, time[-1], args.tau)
+        figures.append(("atest_release_pct", drop))
+    return figures
+
+
+def sequence_arguments(bench):
+    sub = bench("seq", sequence_figures, "test-mode states, atest and the output in each state")
+    sub.add_argument("--ticks", type=int, nargs=3, default=[8, 8, 24], metavar=("CHOP_OFF", "RRL_OFF", "LOOP_ON"),
+                     help="ticks of each test state")
+    sub.add_argument("--start", type=float, required=True, help="start of the check, after reset, in s")
+    sub.add_argument("--periods", type=int, default=2, help="periods of each state's mean and ripple")
+    sub.add_argument("--skip", type=int, default=2, help="periods left out of atest after atest_en rises")
+    sub.add_argument("--tau", type=float, default=100e-6, help="time constant of the tester load on atest in s")
+    sub.add_argument("--release-delay", type=float, default=1e-6,
+                     help="time from the end of the sequence to the start of the release window in s")
+    sub.add_argument("--supply", default="supply", help="supply column")
+    sub.add_argument("--tick", default="tick", help="tick column")
+    sub.add_argument("--chop-en", default="chop_en", help="chop_en column")
+    sub.add_argument("--rrl-en", default="rrl_en", help="rrl_en column")
+    sub.add_argument("--atest-en", default="atest_en", help="atest_en column")
+    sub.add_argument("--vout", default="vout", help="differential output column")
+    sub.add_argument("--atest", default="vatest", help="atest pin column")
+    sub.add_argument("--integrator", default="int_outp", help="column of the integrator output that reaches atest")
 
 
 if __name__ == "__main__":
