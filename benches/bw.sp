@@ -22,6 +22,12 @@ meas ac gain_lf find gain at=100
 let level = gain_lf - 3
 meas ac bw when gain=level fall=1
 let bw_khz = bw / 1e3
+
+* keep the response for the datasheet
+let phase = 180 / pi * cph(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata bw.txt gain phase
 echo "gain_lf_db = $&gain_lf"
 echo "bw_khz = $&bw_khz"
 .endc

@@ -765,3 +765,67 @@ looked up), so the units keep their width per finger. Four units would bring the
 to 1.14 uA but cost 9 uA more supply current. In the same operating points the two units
 raise the mean supply current at ss_cold from 191.3 to 197.1 uA; with them iq_active reads
 211.4 uA at tt in CI's run on commit 6c5543e (``runs/signoff.md``), against the 240 uA row.
+
+Supply bench slowed by the sequencer's cells
+--------------------------------------------
+The supply bench now holds ``espalto`` with the sequencer's synthesised netlist of 76 kit
+cells from their extracted layout, so that its leakage is in the power-down row. The
+number of time points stayed the same, but each run took about 440 CPU seconds against
+100 s before, because the cells triple the devices that every time point evaluates. The
+bench now enters power-down at 40 us instead of 100 us, reads the active current from 20
+to 40 us and the power-down current from 140 to 160 us, 100 us after pd. A run with more
+windows (``build/work/lead/supply_short``, tt and ff_hot, pd at 60 us) showed the active
+current already settled 20 us after start, and the power-down current at ff_hot within
+0.1 nA of its value 100 us later (127.42 nA against 127.38 nA). The sequencer adds 0.6 nA
+at tt and 7 nA at ff_hot to the power-down current (29.05 to 29.70 nA and 120.36 to
+127.31 nA in the 300 us form of the bench).
+
+Unknown sequencer outputs at time zero in Icarus
+------------------------------------------------
+The first sequencer benches asserted pd and rst_n at time 0, and Icarus left the outputs
+unknown, because the edge came before the flops' processes had started to wait for it. This
+is a race of the simulation, not of the logic. The benches assert both at 1 ns, and check
+the outputs 10 ns after each assertion so that the gate-level netlist passes too.
+
+d_cosim doubles the time points
+-------------------------------
+The sequencer bench on the transistors (``signoff/sequencer.toml``) costs 181 to 227 CPU
+seconds a corner for 236 us, against about 150 s planned. Over its first 20 us the deck took
+3049 accepted time points, 1469 with the sequencer view replaced by resistors, and 2914 with
+those resistors and one idle adc_bridge on a DC node. Any XSPICE event instance roughly
+doubles the time points in ngspice 45, whatever the bridges' delays. The tolerances stay as
+they are, so the bench is budgeted at its measured time.
+
+Test switch kick at the end of a sequence
+-----------------------------------------
+When atest_en falls at the end of a test-mode sequence, the charge of the test switch moves
+int_outp by about 1.5 mV. The output mean then moves by about -1.3 mV (13 uV at the input)
+for the first tick in normal at tt, ss_cold and ss_hot, and the ripple loop corrects it
+within a few ticks. No row sees it. A reading taken in the first ticks after a sequence
+must wait for the loop.
+
+Cint reconnected on the first tick in the whole core
+----------------------------------------------------
+The clock generator's own bench counts two ticks from wake to the rise of cint_on at every
+corner. In whole-core runs of the model bench, cint_on rises on the first tick at tt and
+ff_hot. At tt the falling-edge flop of the wake counter (wake_second) sets at the first clk
+fall after wake with its D input low, and at ff_hot tick passes a full-swing pulse of
+1.7 ns at that clk fall, which the counter takes as a tick. ss_cold and ss_hot count two. The
+whole-core runs use a charge tolerance of 1e-15 C and the clock generator's bench 1e-16 C,
+and a too coarse step across a clock edge has set kit latches wrongly before ("Kit flops and
+clock gates in ngspice"), so the cause may be numerical, but this was not shown. The wake
+rows are met either way, since the held correction is already on Cint. The model bench
+counts the clk edges from wake to the rise of cint_on in its own transistor run and passes
+that count to the model. The item stays open in ``signoff/pending``.
+
+Model of the wake
+-----------------
+The model settles to first order at the closed-loop bandwidth of the ``.ac`` block run. The
+transistors' settling tail is slightly slower (2.72 us against 2.65 us at tt), and the wake
+delay fitted at 1% of the step absorbs the difference (0.69 us, against about 0.4 us for the
+bias alone). After Cint is reconnected the transistors' averaged output wobbles by about
+0.05 mV, which moves their 0.1% crossing by a few tenths of a microsecond, while the model
+settles smoothly. The model bench's transistor wake starts in power-down instead of on the
+supply ramp, stops the clock 10 us into the power-down and restarts it on whole periods
+20.1 us before the wake. At tt it reads 21.764 us against 21.741 us from the wake bench, and
+its transient takes 106 to 153 CPU seconds against 410 s for the wake bench's.

@@ -1,0 +1,253 @@
+Espalto datasheet
+=================
+
+Espalto is a chopper-stabilized bridge amplifier for a duty-cycled pressure-sensor chip on
+SKY130. It amplifies the output of a 5 kOhm resistive Wheatstone bridge by 40 dB into a 10 pF
+converter input, holds its input offset within 30 uV without trim, and wakes from power-down to
+a settled reading within 150 us. It runs from 1.62 to 1.98 V and from -40 to 85 C and draws
+about 210 uA while it amplifies and about 0.1 uA in power-down.
+
+The input stage is chopped at 200 kHz, so its offset and 1/f noise are moved to the chopper
+frequency. An AC-coupled ripple-reduction loop senses the chopper ripple at the output and
+cancels the input stage's offset where it arises, so you get a clean output without a
+post-filter. The loop holds its correction through power-down, which is why the IP settles
+within a few tens of microseconds after each wake.
+
+Every figure in this datasheet comes from a simulation named beside it. "Extracted" means the
+input stage is the C-only extraction of its drawn layout while the other leaves are
+schematics with estimated wire loads, "model" means the real-number model of
+``model/espalto_model.sv``. No silicon has been measured.
+
+Block diagram
+-------------
+
+::
+
+   bridge --Rin--+----------------------- Rf -----------------------------+
+   (inp, inn)    | sp, sn                                                 |
+                 v                                                        |
+                CH1 -> LVT pair -> fold -> cascodes -> o1 -CH2-> m -> second stage -+-> outp, outn
+                                   ^                                ^               |
+                                   |                                +---- CMFB <----+
+                                  Gm3 <-- integrators (Cint) <-CH3-- current buffer <-- Cs
+   clk -> clock generator -> ph1, ph2, tick, int_rst, cint_on
+   tick -> espalto_seq -> chop_en, rrl_en, atest_en          ibias -> bias mirrors
+
+The top level ``espalto`` holds the amplifier core ``espalto_core`` and the test-mode
+sequencer ``espalto_seq``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - analog input
+     - bridge outputs, common mode at VDD/2
+   * - outp, outn
+     - analog output
+     - to the converter, common mode near VDD/2, up to 10 pF each
+   * - ibias
+     - analog input
+     - 5 uA bias current, sunk to vss in every mode
+   * - clk
+     - digital input
+     - 200 kHz chopper clock, may keep running in power-down
+   * - pd
+     - digital input
+     - power-down, active high
+   * - rst_n
+     - digital input
+     - clears the sequencer, active low
+   * - tm_strobe
+     - digital input
+     - starts one test-mode sequence on its rising edge
+   * - atest
+     - analog output
+     - one ripple-loop integrator output during a test-mode sequence, released otherwise
+   * - tick
+     - digital output
+     - one pulse each chopper period, stopped in power-down
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply voltage
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Bias current into ibias
+     -
+     - 5 uA
+     -
+   * - Chopper clock on clk
+     -
+     - 200 kHz
+     -
+   * - Bridge arms
+     -
+     - 5 kOhm
+     -
+   * - Load on each output
+     -
+     -
+     - 10 pF
+
+The clock is specified with a 1 kOhm source and 5 ns edges, the bridge is excited from the
+supply and stays on in power-down.
+
+Electrical characteristics
+--------------------------
+
+The table gives the worst value over the four corners of the specification (tt at 1.8 V and
+27 C; ss at 1.62 V and -40 C with low resistance and capacitance; ss at 1.62 V and 85 C with
+high resistance and capacitance; ff at 1.98 V and 85 C with low resistance and capacitance)
+and, where mismatch matters, over 8 mismatch samples at each corner.
+
+.. include:: datasheet_table.rst
+
+Noise is an estimate. ngspice has no periodic noise analysis, so the noise bench runs
+``.noise`` with the choppers held and folds the spectrum at the odd harmonics of 200 kHz.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Mode
+     - Entered by
+     - Behaviour
+   * - normal
+     - pd low, no sequence running
+     - chopping and the ripple loop run, atest is released
+   * - power-down
+     - pd high
+     - bias off, outputs float at the bridge common mode through Rf, each integrator
+       capacitor is isolated and keeps its charge, the chopper clock and tick stop
+   * - test mode
+     - rising edge of tm_strobe
+     - three counted states (below), then normal again
+
+Leaving power-down, the chopper clock restarts on a whole phase and the integrator capacitors
+are reconnected on the second tick. pd always wins: raising it during a test-mode sequence ends
+the sequence, and the IP wakes in normal.
+
+Test mode
+---------
+
+A rising edge of tm_strobe while the IP is awake and no sequence is running starts one
+sequence. The strobe passes two flops on tick, so the first state begins on the third rising
+edge of clk after the strobe. A strobe in power-down or during a sequence is ignored, and a
+strobe held high across a wake or a reset does not count as a new one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 12 12 32
+
+   * - State
+     - Ticks
+     - chop_en
+     - rrl_en
+     - atest_en
+     - What the output shows
+   * - chopping off
+     - 8
+     - 0
+     - 0
+     - 1
+     - the input stage's raw offset times the gain, integrators reset
+   * - ripple loop off
+     - 8
+     - 1
+     - 0
+     - 1
+     - the chopper ripple with no correction
+   * - loop on
+     - 24
+     - 1
+     - 1
+     - 1
+     - the corrected output, atest shows the integrator's correction
+   * - normal
+     - until the next strobe
+     - 1
+     - 1
+     - 0
+     - the corrected output
+
+One tick is one clk period (5 us), so a sequence lasts 200 us after its latency of three
+ticks. Load atest with no more than 10 pF and no less than 10 MOhm.
+
+Production test
+---------------
+
+``espalto/production_test.py`` is the procedure that a tester runs on each part:
+
+1. Power the part with the bridge excited, clk running and rst_n high, and wait at least
+   100 us.
+2. Raise tm_strobe half a clk period after a rising clk edge, and record the differential
+   output and atest until 210 us after the strobe.
+3. Run ``python3 -m espalto.production_test --file RECORD --t-strobe T --t-clock T0 --supply
+   VDD``, where RECORD holds the columns time, vout and atest.
+
+The procedure expects the sequence on the third clk edge after the strobe, checks that atest
+rises there, and reads each state over its last four chopper periods. It prints the raw offset,
+the offset and ripple with the loop on and off, the ripple reduction, the integrator's
+correction and test_failures, the number of limits missed. A part passes with an offset
+within +/-30 uV and a ripple reduction of at least 20 dB.
+
+.. include:: datasheet_production.rst
+
+Typical curves
+--------------
+
+.. image:: datasheet_response.png
+
+.. image:: datasheet_noise.png
+
+.. image:: datasheet_wake.png
+
+.. image:: datasheet_ripple.png
+
+.. image:: datasheet_offset.png
+
+``doc/plot_datasheet.py`` makes these plots from the run folders of one ``signoff run`` and
+prints the run's name under each.
+
+Layout
+------
+
+The chopped input stage is drawn (``make layout``, 8307.6 um2), common-centroid, with both
+choppers mirrored about the centre line. The other leaves are not drawn yet.
+
+.. image:: input_stage_layout.png
+
+Model
+-----
+
+``model/espalto_model.sv`` is a real-number SystemVerilog model of ``espalto_core`` for system
+simulation. Its parameters are taken from block runs at each corner by the model bench
+(``signoff/espalto.toml``, bench ``model``), which also checks the model's wake-up time
+against the transistors'.
