@@ -5,7 +5,7 @@ Espalto is a chopper-stabilized bridge amplifier for a duty-cycled pressure-sens
 SKY130. It amplifies the output of a 5 kOhm resistive Wheatstone bridge by 40 dB into a 10 pF
 converter input, holds its input offset within 30 uV without trim, and wakes from power-down to
 a settled reading within 150 us. It runs from 1.62 to 1.98 V and from -40 to 85 C and draws
-about 210 uA while it amplifies and about 0.1 uA in power-down.
+about 211 uA while it amplifies and 0.03 to 0.13 uA in power-down.
 
 The input stage is chopped at 200 kHz, so its offset and 1/f noise are moved to the chopper
 frequency. An AC-coupled ripple-reduction loop senses the chopper ripple at the output and
@@ -124,7 +124,96 @@ The table gives the worst value over the four corners of the specification (tt a
 high resistance and capacitance; ff at 1.98 V and 85 C with low resistance and capacitance)
 and, where mismatch matters, over 8 mismatch samples at each corner.
 
-.. include:: datasheet_table.rst
+Unless a row says otherwise, each figure is from CI's run on a clean clone of commit
+999254d (``runs/signoff.md``), with the input stage extracted and the other leaves schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 14 14 12
+
+   * - Parameter
+     - Condition
+     - Typical (tt)
+     - Worst corner
+     - Limit
+   * - Closed-loop gain
+     - bridge to output
+     - 39.99 dB
+     - 39.71 dB (ss_cold)
+     - 39.5 to 40.5 dB
+   * - Input offset, no trim
+     - 8 mismatch samples a corner
+     - -5.2 to 10.4 uV
+     - 14.13 uV (ss_cold)
+     - +/-30 uV
+   * - Ripple at 200 kHz, loop off over loop on
+     - same sample, 8 samples a corner
+     - from 32.7 dB
+     - 32.7 dB (tt)
+     - at least 20 dB
+   * - Input noise at 10 Hz, bridge included (estimate)
+     - referred to the bridge output
+     - 28.2 nV/rtHz
+     - 33.0 nV/rtHz (ss_hot)
+     - 35 nV/rtHz
+   * - Closed-loop -3 dB bandwidth
+     -
+     - 59.0 kHz
+     - 44.8 kHz (ss_hot)
+     - at least 20 kHz
+   * - Wake-up to 0.1% of the final output
+     - after 1 ms of power-down
+     - 21.7 us
+     - 30.8 us (ss_hot)
+     - 150 us
+   * - Wake-up to 0.05% of the final output
+     - after 1 ms of power-down
+     - 24.6 us
+     - 32.9 us (ss_hot)
+     - 150 us (stretch)
+   * - Start-up from the supply ramp to 0.1%
+     - 10 us ramp
+     - 49.0 us
+     - 59.0 us (ss_hot)
+     - 1000 us
+   * - Active supply current
+     - bridge and bias excluded
+     - 211.5 uA
+     -
+     - 240 uA at tt
+   * - Power-down supply current
+     - clk running, sequencer included
+     - 29.8 nA (run ``build/work/lead/new``, tt)
+     - 127.4 nA (ff_hot)
+     - 500 nA at ff_hot
+   * - Phase margin, differential loop
+     -
+     - 101.4 deg
+     - 101.4 deg (tt)
+     - at least 45 deg
+   * - Phase margin, common-mode loop
+     -
+     - 62.3 deg
+     - 62.3 deg (tt)
+     - at least 45 deg
+   * - Phase margin, ripple-loop integrator
+     - differential and common mode
+     - 83.2 deg
+     - 82.5 deg (ff_hot)
+     - at least 45 deg
+   * - Output common mode
+     - 8 mismatch samples a corner
+     - 0.857 to 0.914 V
+     - 0.738 to 0.990 V over the corners
+     - not specified
+   * - Model against transistors, wake-up time
+     - model and transistors at each corner
+     - 3.6%
+     - 3.6% (tt)
+     - 15%
+
+The output common mode follows the CMFB reference and spreads over mismatch by up to 66 mV
+within a corner, so the converter's input range must take 0.74 to 0.99 V.
 
 Noise is an estimate. ngspice has no periodic noise analysis, so the noise bench runs
 ``.noise`` with the choppers held and folds the spectrum at the odd harmonics of 200 kHz.
@@ -218,7 +307,49 @@ the offset and ripple with the loop on and off, the ripple reduction, the integr
 correction and test_failures, the number of limits missed. A part passes with an offset
 within +/-30 uV and a ripple reduction of at least 20 dB.
 
-.. include:: datasheet_production.rst
+The procedure was run on the record of the sequencer bench on the transistors
+(``signoff/sequencer.toml``), in which an emulated pair offset of 3 mV stands for a part's
+offset. Each corner passed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - raw offset (mV)
+     - 3.02
+     - 2.98
+     - 3.11
+     - 2.93
+   * - offset, loop on (uV)
+     - 0.59
+     - 0.21
+     - 0.46
+     - 0.65
+   * - ripple, loop off (mV)
+     - 108.8
+     - 130.9
+     - 86.9
+     - 108.9
+   * - ripple reduction (dB)
+     - 71.0
+     - 88.0
+     - 55.8
+     - 76.7
+   * - integrator correction (mV)
+     - -64.6
+     - -19.0
+     - -77.3
+     - -82.6
+
+These figures are from ``signoff sim signoff/sequencer.toml seq_cosim`` at each corner on
+commit 999254d's circuit, with the production test run on each run's record. On the model in
+test mode (``model/espalto_model_test_tb.sv``, a test in ``tests/test_production_test.py``)
+the procedure reads back the model's own raw offset, residual offset and correction.
 
 Typical curves
 --------------
@@ -233,8 +364,37 @@ Typical curves
 
 .. image:: datasheet_offset.png
 
-``doc/plot_datasheet.py`` makes these plots from the run folders of one ``signoff run`` and
-prints the run's name under each.
+The curves are from CI's run on a clean clone of commit 999254d, with the input stage
+extracted and the other leaves schematic: the response and noise from the bw and noise
+benches at the four corners, the wake from the wake bench, the ripple from tt sample 1 of the
+chop bench, and the offsets from every sample of the offset row. ``doc/plot_datasheet.py``
+makes them from the run folders of one ``signoff run`` and prints the run's name under each.
+
+Schematics
+----------
+
+Each leaf is an xschem schematic under ``xschem/``. ``doc/plot_schematics.sh`` exports them as
+the pictures below from the schematics of commit 999254d (open the files at full size to read
+the sizing comments of the ripple loop).
+
+.. image:: schematic_espalto_bias.png
+
+.. image:: schematic_espalto_input_stage.png
+
+.. image:: schematic_espalto_second_stage.png
+
+.. image:: schematic_espalto_cmfb.png
+
+.. image:: schematic_espalto_rrl.png
+
+.. image:: schematic_espalto_feedback.png
+
+The clock generator is a netlist of kit cells (``spice/espalto_clockgen.spice``), and the
+sequencer is synthesised from ``rtl/espalto_seq.sv``. Its routed block through the kit's
+OpenROAD flow is 2316 um2 with 89 cells, with 0.217 ns of hold slack and no routing violation
+(CI's run on commit 999254d). The flow's own synthesis uses a few cells (dfstp, hold buffers)
+that the netlist simulated in the supply bench does not, because that netlist is restricted
+to the kit cells whose extracted layout the benches list.
 
 Layout
 ------

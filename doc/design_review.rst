@@ -7,7 +7,7 @@ reading of the plan added S1 to S3. The table gives each case, its severity, the
 the design now carries, the run that covers it and what that run showed.
 
 Unless a row names another run, its result is from CI's run on a clean clone of commit
-6c5543e, recorded in ``runs/signoff.md``: the input stage is the C-only extraction of its
+999254d, recorded in ``runs/signoff.md``: the input stage is the C-only extraction of its
 drawn layout, the clock generator's kit cells come from the kit's extracted layout, and the
 other leaf cells are xschem schematics with estimated wire loads. "Second draws" means the
 five draws of 30 chop samples on the same circuit in ``runs/second_draws.md``.
@@ -95,17 +95,22 @@ five draws of 30 chop samples on the same circuit in ``runs/second_draws.md``.
        counting raw clk runs through power-down.
      - serious
      - The clock generator gives ``tick``, stopped by pd and never by chop_en. pd and
-       chop_en act through one clock-gate latch.
-     - sequencer bench (not built yet)
-     - clock generator bench: no tick in pd, four ticks with chopping off, at the four
-       corners
+       chop_en act through one clock-gate latch. ``espalto_seq`` counts tick, is cleared
+       by pd and rst_n without a clock, and takes tm_strobe through two flops.
+     - ``seq`` row (Icarus bench around the model: strobe in power-down, strobe during a
+       sequence, pd and rst_n in mid-sequence, strobe held across a wake);
+       ``signoff/sequencer.toml`` on the transistors
+     - 0 failures over 1920 checks; every state of one strobed sequence at its count at
+       the four corners on the transistors. The power-down and reset cases run on the
+       model only (``sequencer_cases`` in ``signoff/pending``)
    * - R11
      - A Cint plate on the test pad needs a 25 mV triangle to feed a 10 nA load.
      - serious
      - The integrator output, not a plate, reaches atest through a T-switch of
        nfet_01v8 and pfet_01v8.
-     - test-mode run (not built yet)
-     - RRL unit bench: 0.03 mV error into 10 pF and 10 MOhm at tt
+     - ``seq_atest_error`` row of ``signoff/sequencer.toml``, 10 pF and 10 MOhm on atest
+     - atest within 0.026 to 0.785 mV of the integrator output at the four corners
+       (ss_cold worst), limit 1 mV
    * - R12
      - The offset budget relied on 30 dB of ripple reduction.
      - serious
@@ -127,14 +132,16 @@ five draws of 30 chop samples on the same circuit in ``runs/second_draws.md``.
      - minor
      - o1 and m are pulled to vss in power-down.
      - supply bench prints ``bridge_pd_ua``, ``outp_pd_v``, ``outn_pd_v``
-     - bridge 360.0 uA (its own 10 kOhm arms), outputs 0.871 and 0.872 V at tt
+     - bridge 360.0 uA (its own 10 kOhm arms); outputs 0.820 V at tt 100 to 120 us after
+       pd, still rising toward the bridge's 0.9 V (0.871 V 150 to 200 us after pd in the
+       300 us form of the bench on commit 6c5543e)
    * - R15
      - Logic current in power-down is neither budgeted nor measured.
      - minor
      - 100 nA budget for the clock input and logic. The supply bench holds the clock
-       generator's kit cells.
+       generator's kit cells and the sequencer's synthesised netlist of 76 kit cells.
      - iq_pd row at ff_hot
-     - 120.4 nA at ff_hot
+     - 127.3 nA at ff_hot, of which the sequencer 7 nA
    * - S1
      - The wake bench had no offset, so a circuit that loses Cint's correction in
        power-down would wake as fast as a good one.
@@ -147,11 +154,12 @@ five draws of 30 chop samples on the same circuit in ``runs/second_draws.md``.
    * - S2
      - No bench runs the sequencer or the test modes on transistors.
      - serious
-     - Not built yet. The sequencer bench of the third release runs ``espalto`` with
-       ``espalto_seq`` in d_cosim at all four corners, strobes it and checks each state
-       with a loaded atest pin.
-     - listed as ``sequencer_on_transistors`` in ``signoff/pending``
-     - open
+     - ``signoff/sequencer.toml`` runs ``espalto`` with ``espalto_seq`` in d_cosim at all
+       four corners with 3 mV of emulated pair offset, strobes it, checks each state with
+       a loaded atest pin, and runs the production test on the same record.
+     - rows of ``signoff/sequencer.toml``
+     - all met at the four corners; chopping off shows 293 to 312 mV, the raw offset
+       times the gain
    * - S3
      - Nothing holds the T-switch middle nodes at mid-supply in power-down.
      - serious
@@ -226,21 +234,25 @@ five draws of 30 chop samples on the same circuit in ``runs/second_draws.md``.
        that read 156.5% before, whose step is under the figure's 1 mV floor, reads 0.0043%,
        its release step of -1.63 mV being the integrator OTAs' offset difference
    * - R23
-     - CPU time of a slower ripple loop.
+     - CPU time of a slower ripple loop and of the sequencer bench.
      - serious
-     - Unity-gain frequency kept at 11.8 kHz at tt.
+     - Unity-gain frequency kept at 11.8 kHz at tt. The sequencer's states last 8, 8 and
+       24 ticks, and its bench on the transistors is budgeted at its measured time.
      - ``runs/cpu_time.md``
-     - chop runs took 170 s of wall time on average in CI, which took 21.5 minutes in all
+     - the sequencer bench takes 181 to 227 CPU seconds a corner, because any XSPICE
+       instance doubles ngspice's time points (``doc/design_notes.rst``)
    * - R24
      - tick frozen by chop_en as the plan drew it.
      - serious
      - Already a latch of its own on pd alone.
-     - ``tick_chop_off`` row of ``signoff/clockgen.toml``
-     - four ticks while chopping is off, at every corner
+     - ``tick_chop_off`` row of ``signoff/clockgen.toml``; the ``seq`` row fails if any
+       state outlasts its count
+     - four ticks while chopping is off, at every corner; no state outlasts its count in
+       Icarus or on the transistors
    * - R25
      - The output common mode spreads up to 70 mV over mismatch.
      - minor
      - Explained in ``doc/design_notes.rst`` ("Output common-mode spread"), no change.
      - chop bench ``output_cm_v``
      - within a corner up to 66 mV (0.738 to 0.804 V at ss_hot); 0.74 to 0.99 V over the
-       corners. To be stated in the datasheet
+       corners, stated in the datasheet

@@ -32,6 +32,7 @@ def footer(figure, run):
 
 
 def save(figure, name):
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     path = ROOT / "doc" / f"datasheet_{name}.png"
     figure.savefig(path, dpi=90)
     plt.close(figure)

@@ -121,3 +121,35 @@ def test_command_fails_on_missing_or_garbled_record(tmp_path):
     no_atest = tmp_path / "no_atest.txt"
     no_atest.write_text(" time vout\n0 0\n1e-6 0.1\n2e-6 0.1\n")
     assert pt.main(["--file", str(no_atest), "--t-strobe", "0.5e-6", "--supply", "1.8"]) == 2
+
+
+# The production test on the model, whose part has known offsets
+
+def test_model_part_gives_its_own_offsets(tmp_path):
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    sources = [root / "model" / "espalto_model.sv", root / "rtl" / "espalto_seq.sv",
+               root / "model" / "espalto_model_test_tb.sv"]
+    print("compiling the model in test mode")
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "test.vvp"), *map(str, sources)], check=True)
+    print("running the model in test mode")
+    subprocess.run(["vvp", "-n", str(tmp_path / "test.vvp")], cwd=tmp_path, check=True, capture_output=True)
+
+    table = pt.measure.read_table(tmp_path / "model_test.txt")
+    plan = pt.Plan(fchop=FCHOP, t_strobe=52.5e-6)
+    result = pt.evaluate(table["time"], table["vout"], table["atest"], plan, SUPPLY)
+    print(result)
+
+    # the testbench sets 3 mV of raw offset and 4 uV of residual offset
+    assert result.raw_offset_mv == pytest.approx(3.0, abs=0.01)
+    assert result.offset_uv == pytest.approx(4.0, abs=0.1)
+
+    # the model's integrator shows gain/2 times the correction, 20 / 2 x 3 mV at the default
+    assert result.correction_mv == pytest.approx(30.0, rel=0.01)
+    assert result.ripple_reduction_db > 40
+    assert result.passed

@@ -5,6 +5,13 @@ chip. It amplifies the output of a 5 kOhm resistive Wheatstone bridge by 40 dB i
 converter input, holds its input offset within 30 uV without trim, and wakes from power-down to
 a settled reading within 150 us. It runs from 1.62 to 1.98 V and from -40 to 85 C.
 
+The top level `espalto` holds the amplifier `espalto_core` and the test-mode sequencer
+`espalto_seq`, which steps the amplifier through chopping off, ripple loop off and normal on a
+tester's strobe and routes an integrator output to a test pin. A real-number SystemVerilog model
+of `espalto_core` (`model/espalto_model.sv`) serves system simulation, and a Python procedure
+(`espalto/production_test.py`) tests each part through the test mode. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
+
 The amplifier is fully differential, in inverting resistive feedback. A chopped folded cascode
 with an nfet_01v8_lvt pair drives a Miller-compensated second stage. An AC-coupled ripple-reduction
 loop (RRL) senses the chopper ripple at the output through 1 pF capacitors, passes it through a
@@ -21,27 +28,29 @@ stage's offset current at the fold nodes with a correction transconductor (Gm3).
                                  Gm3 <-- integrators (Cint) <-CH3-- current buffer <-- Cs
                                           (isolated in power-down)
   clk -> gate on pd and chop_en -> non-overlapping ph1, ph2 for CH1, CH2, CH3; tick
+  tick, rst_n, tm_strobe -> espalto_seq -> chop_en, rrl_en, atest_en
   ibias 5 uA -> bias mirrors -> gated bias voltages for every block
 ```
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 6c5543e, which signs off the four
+Every figure below is from `.ci/run` on a clean clone of commit 999254d, which signs off the five
 configurations in `signoff/` side by side, recorded in [runs/signoff.md](runs/signoff.md) with
 every corner and sample. In the whole circuit (`signoff/espalto.toml`) and the ripple-loop range
 bench (`signoff/ripple_range.toml`) the input stage is the C-only extraction of its drawn layout,
-the clock generator's kit cells come from the kit's extracted layout, and the bias, second stage,
+the clock generator's and the sequencer's kit cells come from the kit's extracted layout, and the bias, second stage,
 CMFB, ripple loop and feedback network are their xschem schematics with estimated wire loads;
 the Source column says so. signoff's own table calls such a run "on the schematic" because some
 cells are schematics. The worst value over the corners and samples that the row names is shown.
-The rows of the three project configurations (ripple-loop range, input stage alone, clock
-generator) follow the locked rows. The offset and ripple rows are judged on CI's fixed draw of 8
+The model row compares the real-number model with that circuit, and the logic rows are from
+Icarus and the OpenROAD flow. The rows of the four project configurations (sequencer on the
+transistors, ripple-loop range, input stage alone, clock generator) follow the locked rows. The offset and ripple rows are judged on CI's fixed draw of 8
 samples a corner. Second draws of 30 samples on the same circuit,
 [runs/second_draws.md](runs/second_draws.md), at ss_cold (two draws), ss_hot, ff_hot and tt, met
 both rows on all 150 samples (worst offset -22.64 uV, least ripple reduction 24.38 dB). The 30 dB
 stretch of the ripple row is met on CI's draw but missed by one ss_cold sample of the second
-draws, so it is not counted as met. CI ran again on clean clones of commits eb8feac and da73c7f
-and gave the same tables line for line.
+draws, so it is not counted as met. The rows that the third release did not touch read as on commit
+6c5543e of the second release.
 
 | Row | Limit | Worst figure | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|
@@ -54,8 +63,8 @@ and gave the same tables line for line.
 | Closed-loop -3 dB bandwidth | at least 20 kHz | 44.826 kHz | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 us | 30.77 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 us | 32.923 us | ss_hot | met (stretch) | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Active supply current | at most 240 uA | 211.41 uA | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Power-down supply current | at most 500 nA | 120.36 nA | ff_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Active supply current | at most 240 uA | 211.48 uA | tt | met | extracted input stage, other leaves schematic, sequencer of kit cells | runs/signoff.md, signoff/espalto.toml |
+| Power-down supply current | at most 500 nA | 127.42 nA | ff_hot | met | extracted input stage, other leaves schematic, sequencer of kit cells | runs/signoff.md, signoff/espalto.toml |
 | Phase margin of the differential feedback loop | at least 45 deg | 101.42 deg | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Phase margin of the common-mode feedback loop | at least 45 deg | 62.338 deg | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Phase margin of the ripple-loop integrator, differential and common mode | at least 45 deg | 82.507 deg | ff_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
@@ -74,17 +83,22 @@ and gave the same tables line for line.
 | Earliest rise of cint_on after wake, in ticks | at least 2 | 2 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
 | Wrong static levels of int_rst, cint_on and pd_b in each mode | at most 0 | 0 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
 | Clock generator current in power-down, clk running | at most 100 nA | 46.004 nA | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
-| Model against transistors, wake-up time | at most 15 % | not measured | | not built yet | none | no bench yet |
-| Sequencer bench failures | at most 0 | not measured | | not built yet | none | no bench yet |
-| Sequencer outputs unknown after reset | at most 0 | not measured | | not built yet | none | no bench yet |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | not measured | | not built yet | none | no bench yet |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | not measured | | not built yet | none | no bench yet |
-| Routing violations after detailed routing | at most 0 | not measured | | not built yet | none | no bench yet |
+| Model against transistors, wake-up time | at most 15 % | 3.6054 % | tt | met | model against extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Sequencer bench failures | at most 0 | 0 | tt (Icarus) | met | RTL and model | runs/signoff.md, signoff/espalto.toml |
+| Sequencer outputs unknown after reset | at most 0 | 0 | tt (Icarus) | met | RTL | runs/signoff.md, signoff/espalto.toml |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 2497.1 ns | slow and fast Liberty | met | routed sequencer | runs/signoff.md, signoff/espalto.toml |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.217 ns | fast Liberty | met | routed sequencer | runs/signoff.md, signoff/espalto.toml |
+| Routing violations after detailed routing | at most 0 | 0 | | met | routed sequencer | runs/signoff.md, signoff/espalto.toml |
+| Test-mode states missing, out of order, with wrong enables or a wrong tick count | at most 0 | 0 | every corner | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
+| Ticks by which the longest test-mode state outlasts its count | at most 0 | 0 | every corner | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
+| atest against the integrator output, 10 pF and 10 MOhm tester load | at most 1 mV | 0.785 mV | ss_cold | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
+| atest in normal, released | at most 10 mV | 0.286 mV | ff_hot | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
+| Fall of atest after a sequence against the tester load's own decay | 90 to 110 % | 99.757 % | ss_cold | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
 
 Noise is an estimate: a `.noise` run with the choppers held, folded at the odd harmonics of
 200 kHz (ngspice has no periodic noise analysis, and its devices are silent in a transient).
 
-## Ports of espalto_core
+## Ports of espalto
 
 | Port | Direction | Function |
 |---|---|---|
@@ -94,10 +108,19 @@ Noise is an estimate: a `.noise` run with the choppers held, folded at the odd h
 | ibias | input | 5 uA bias current, sunk to vss in every mode |
 | clk | input | 200 kHz chopper clock, may run in power-down |
 | pd | input | power-down, high active |
-| chop_en | input | high for chopping; low holds every chopper straight and resets the integrators |
-| rrl_en | input | high for the ripple loop; low resets the integrators, Gm3 keeps its bias |
-| atest_en, atest | input, analog | test switch and test pin for one integrator output |
+| rst_n | input | clears the sequencer to normal, low active |
+| tm_strobe | input | a rising edge starts one test-mode sequence |
+| atest | analog | one ripple-loop integrator output during a sequence, released otherwise |
 | tick | output | one pulse a chopper cycle, stopped by pd, never by chop_en |
+
+`espalto_core` has the same ports, with chop_en, rrl_en and atest_en in place of rst_n and
+tm_strobe: chop_en low holds every chopper straight and resets the integrators, rrl_en low resets
+the integrators while Gm3 keeps its bias, and atest_en closes the test switch.
+
+A strobe passes two flops on tick, and the sequence starts on the third tick after it. It runs
+chopping off (chop_en and rrl_en low) for 8 ticks, ripple loop off (rrl_en low) for 8 and loop on
+for 24, each with atest_en high, and then returns to normal. A strobe in power-down or during a
+sequence is ignored, pd during a sequence returns the sequencer to normal, and rst_n clears it.
 
 Leaving power-down, the chopper clock restarts on a whole phase and the integrating capacitors
 are reconnected on the second tick, once their amplifiers are biased. In power-down the bias is
@@ -108,11 +131,13 @@ held at sp and sn.
 ## Using this repository
 
 You need the tools that the project's checks run on: `signoff` (the project's sign-off command,
-installed on the build machine), ngspice, xschem, Magic, GNU make, Python 3 with numpy, scipy and
-pytest, and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the sign-off: its last line says
-SIGNOFF PASS, OPEN, PARTIAL or FAIL, and only SIGNOFF PASS is signed off. Every row that is not
-met yet, and every part of the specification not yet built, is listed in `signoff/pending`,
-which CI prints.
+installed on the build machine), ngspice, xschem, Magic, Icarus Verilog, Yosys with its built-in
+read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with numpy,
+scipy and pytest, and the SKY130 PDK under `$PDK_ROOT`. The datasheet's plots also need
+matplotlib, and the schematic pictures xvfb and ImageMagick; CI makes neither. `signoff` is the
+sign-off: its last line says SIGNOFF PASS, OPEN, PARTIAL or FAIL, and only SIGNOFF PASS is signed
+off. Every row that is not met yet, and every part of the specification not yet built, is listed
+in `signoff/pending`, which CI prints.
 
 On a fresh machine, run the whole circuit at typical and print its figures with
 
@@ -123,38 +148,50 @@ list of open items) with
 
     make check
 
-`.ci/run` installs the Python packages and calls `make check`. While you design, run one bench at
-one corner, for example `make sim BENCH=chop CORNER=ss_cold`.
+`.ci/run` installs Icarus and Yosys where they are missing and the Python packages, and calls
+`make check`. While you design, run one bench at one corner, for example
+`make sim BENCH=chop CORNER=ss_cold`.
+
+To judge a part with the production test, record its differential output and atest through one
+test-mode sequence and run
+
+    python3 -m espalto.production_test --file RECORD --t-strobe T --t-clock T0 --supply VDD
+
+where T is the time the strobe rose and T0 the time of any rising clk edge (doc/datasheet.rst,
+"Production test").
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells and their symbols |
-| spice/ | the clock generator (kit standard cells, simulated from their extracted layout) and the top level `espalto_core`, which includes it |
+| spice/ | the clock generator (kit standard cells, simulated from their extracted layout), the top level `espalto_core`, which includes it, the top level `espalto` with the sequencer, and the sequencer's d_cosim view |
+| rtl/ | the test-mode sequencer `espalto_seq` and its wrapper for d_cosim |
+| model/ | the real-number model `espalto_model` and its testbenches for wake and test mode |
+| flow/ | the sequencer's OpenROAD flow script with its settings and constraints, and the script that turns its synthesised netlist into SPICE |
 | layout/ | the Magic script that draws the input stage with the kit's device generators |
-| benches/ | ngspice testbenches; `clockgen.sp` is the clock generator's bench in `signoff/clockgen.toml`, and `rrl_unit.sp` is a block bench, run outside CI with `signoff sim benches/blocks.toml rrl_unit --corner CORNER` |
-| espalto/ | measurement code that the benches' post scripts run |
-| tests/ | pytest tests of the measurement code, inputs in tests/cases/; `tests/faults/` holds the planted layout fault that `signoff/input_stage.toml` applies to a copy |
-| signoff/ | the locked limits, the sign-off configurations (`espalto.toml` for the whole circuit, `ripple_range.toml` for the ripple loop's correction range, `input_stage.toml` for the drawn input stage alone, `clockgen.toml` for the clock generator) and the open items |
+| benches/ | ngspice testbenches, the sequencer's Icarus benches and the model bench; `clockgen.sp` is the clock generator's bench in `signoff/clockgen.toml`, and `rrl_unit.sp` is a block bench, run outside CI with `signoff sim benches/blocks.toml rrl_unit --corner CORNER` |
+| espalto/ | measurement code that the benches' post scripts run, the model bench and the production test |
+| tests/ | pytest tests of the measurement code, the model bench and the production test, inputs in tests/cases/; `tests/faults/` holds the planted faults that the configurations apply to a copy |
+| signoff/ | the locked limits, the sign-off configurations (`espalto.toml` for the whole circuit, the model and the sequencer's logic, `sequencer.toml` for the sequencer on the transistors, `ripple_range.toml` for the ripple loop's correction range, `input_stage.toml` for the drawn input stage alone, `clockgen.toml` for the clock generator) and the open items |
 | runs/ | recorded runs, and the scripts that made their tables (`draw_table.py`, `bias_spread.py`) |
-| doc/ | design review, design notes, and the layout plot with the script that draws it (`plot_layout.py`) |
+| doc/ | datasheet, design review, design notes, the plots with the scripts that make them (`plot_datasheet.py`, `plot_schematics.sh`, `plot_layout.py`) |
 
 ## Status
 
-This is the second release. The clock generator is simulated from the kit's extracted cells with
-wire loads, static gate latches, a wake counter on alternate tick edges whose clock is held once
-the integrators are reconnected, and a four-cell non-overlap chain (`signoff/clockgen.toml`). The
-ripple loop corrects plus and minus 10 mV of pair offset at every corner
-(`signoff/ripple_range.toml`). The input stage is drawn by `layout/espalto_input_stage.tcl`
-(`make layout`, 8307.6 um2, plot in `doc/input_stage_layout.png`), signed off alone with DRC, LVS,
-its offset row and a planted layout fault in `signoff/input_stage.toml`, and every whole-circuit
-bench simulates its C-only extraction. The bias schematic is redrawn with wires too
-(`runs/bias_redraw.md`). The vbn reference is two units, so that the tail's
-mismatch against the fold sources cannot starve the fold branch (`runs/bias_spread.md`). The
-crossing corners are in `runs/crossings.md` and `runs/crossings_clockgen.md`. CI ran in 21.5
-minutes on 8 cores (`runs/cpu_time.md`).
+This is the third release. It adds the real-number model with its bench, which takes the model's
+parameters from block runs at each corner and compares its wake with the transistors'; the
+test-mode sequencer with its self-checking Icarus bench, reset test, synthesised netlist of kit
+cells (in the supply bench, for its leakage) and OpenROAD flow; the sequencer run through d_cosim
+in the whole circuit at every corner (`signoff/sequencer.toml`), on whose record the production
+test is also run; the datasheet; the four remaining leaf schematics redrawn with wires, each
+netlist byte-identical (`runs/*_redraw.md`); and three planted faults, two in circuits and one in
+the logic. The clock generator, the ripple loop's correction range, the drawn input stage and
+the crossing corners are as in the second release (`signoff/clockgen.toml`,
+`signoff/ripple_range.toml`, `signoff/input_stage.toml`, `runs/crossings.md`), and the new
+benches met their rows at the crossing corners too (`runs/crossings_third_release.md`).
 
 Still open, as listed in `signoff/pending`: the ripple loop's floor (3 uV wanted, 3.6 to 126 uV
 on the extracted stage, though the ripple row itself is met on every sample, and one sample of
-the second draws misses its 30 dB stretch) and everything of
-the third release (the real-number model, the test-mode sequencer and its flow, the production
-test, the datasheet and two more planted faults).
+the second draws misses its 30 dB stretch), the sequencer's power-down and reset cases on the
+transistors (run on the model only), and the wake
+counter, which reconnects Cint on the first tick instead of the second at tt and ff_hot in
+whole-core runs.

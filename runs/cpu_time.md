@@ -1,5 +1,54 @@
 # CPU time of the benches
 
+## Third release
+
+`.ci/run` on a clean clone of commit 999254d (`runs/signoff.md`) took 20 minutes 2 seconds of
+wall time and 9,071 s of user time (151 CPU minutes) on the 8-core build machine with nothing
+else running, within the 30 minutes and 200 CPU minutes that CI must stay under. On a machine of
+2 cores the same work would take about 76 minutes at full use, under the 120 minutes allowed.
+The third release's benches added about 2,000 CPU seconds: the sequencer on the transistors,
+the model bench, the flow and the heavier supply bench. The gain bench's window was cut from
+160 to 100 us (two levels of 50 us; 81 CPU seconds against 106 s at tt, the same 39.9916 dB) and
+the supply bench's from 300 to 160 us (`doc/design_notes.rst`, "Supply bench slowed by the
+sequencer's cells"). The model bench runs the transistors' wake with the bench clock stopped
+through most of the power-down (106 to 153 CPU seconds against 410 s for the wake bench at tt).
+
+Wall time of each run in that CI run, from the modification times of each run folder's
+`run.sp` and its last file, with the five configurations side by side. Start and end are
+counted from the first run's start.
+
+| Configuration | Bench | Runs | Mean wall time | Longest | First start | Last end |
+|---|---|---|---|---|---|---|
+| espalto | chop | 32 | 180 s | 472 s | 5 s | 885 s |
+| espalto | gain | 4 | 247 s | 257 s | 5 s | 263 s |
+| espalto | noise | 4 | 3 s | 4 s | 823 s | 828 s |
+| espalto | bw | 4 | 2 s | 2 s | 827 s | 830 s |
+| espalto | wake | 4 | 334 s | 346 s | 828 s | 1175 s |
+| espalto | supply | 2 | 161 s | 162 s | 867 s | 1034 s |
+| espalto | stab | 4 | 2 s | 3 s | 876 s | 885 s |
+| espalto | model | 4 | 139 s | 143 s | 885 s | 1169 s |
+| espalto | seq | 1 | 2 s | 2 s | 1029 s | 1031 s |
+| espalto | seq_reset | 1 | 0 s | 0 s | 1031 s | 1031 s |
+| espalto | flow | 1 | 65 s | 65 s | 1031 s | 1096 s |
+| sequencer | seq_cosim | 4 | 617 s | 647 s | 6 s | 653 s |
+| clockgen | clockgen | 4 | 290 s | 300 s | 4 s | 304 s |
+| ripple_range | ripple_range | 8 | 503 s | 521 s | 5 s | 527 s |
+| input_stage | offset | 3 | 0 s | 0 s | 0 s | 0 s |
+
+The three faults of `signoff/espalto.toml` took 16 s after the rows. signoff starts the runs of
+`signoff/espalto.toml` in the order of the locked rows, so the wake and model runs start once
+the 32 chop runs have ended, 14 minutes in, and set the end of the run. CPU time of single runs
+on a quiet machine, from `/usr/bin/time` around `signoff sim`:
+
+| Bench | Corner | CPU time, one run |
+|---|---|---|
+| seq_cosim | tt, ss_cold, ss_hot, ff_hot | 203, 227, 197, 181 s |
+| model | tt, ss_cold, ss_hot, ff_hot | 146, 163, 172, 149 s |
+| supply, 300 us with the sequencer (before the cut) | tt and ff_hot | 884 s for both |
+| supply, 200 us with pd at 60 us | tt and ff_hot | 601 s for both |
+| flow | none | 87 s |
+| gain, 100 us | tt | 81 s |
+
 ## Clean-clone CI with the extracted input stage
 
 `.ci/run` on a clean clone of commit 6c5543e (`runs/signoff.md`) took 21 minutes 34 seconds of

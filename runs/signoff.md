@@ -1,5 +1,96 @@
 # Sign-off runs
 
+## Third release
+
+`.ci/run` on a clean clone of commit 999254d (`git clone` into /tmp, empty HOME), 2026-12-24,
+on the 8-core build machine with nothing else running. It calls `make check`, which runs the
+unit tests and then `signoff run` on `signoff/espalto.toml`, `signoff/sequencer.toml`,
+`signoff/clockgen.toml`, `signoff/input_stage.toml` and `signoff/ripple_range.toml` side by
+side. It exited 0 after 20 minutes 2 seconds of wall time and 9,071 s of user time
+(`/usr/bin/time -v` around it). The sources are as in the second release: the input stage is
+the C-only extraction of its drawn layout, the clock generator's kit cells and the sequencer's
+kit cells (supply bench) come from the kit's extracted layout, and the other leaf cells are
+xschem schematics with estimated wire loads. The model rows compare the real-number model with
+the same circuit. The last lines were
+
+    SIGNOFF PASS clockgen: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+    SIGNOFF PASS espalto: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS input_stage: 5 passed; not applicable: lock, lef, rebuilt, goals
+    SIGNOFF PASS ripple_range: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+    SIGNOFF PASS sequencer: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+
+`signoff/espalto.toml` caught its three planted faults (`PASS faults 3 of 3 items passed`):
+the Miller capacitor of the outn side on mp (pm_main), an input resistor drawn 36.6 um long
+(noise) and a ripple-loop-off state one tick short (seq_bench). Every row of the second
+release reads the same as in its runs below, but for the supply rows, whose bench now holds
+the sequencer's cells and enters power-down at 40 us. The tables below are copied unchanged
+from each run's `build/signoff/NAME/spec/table.md`.
+
+### signoff/espalto.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 | 39.992 | dB | tt | 39.992 | 39.992 | met on the schematic |
+| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 | 39.707 | dB | ss_cold | 39.707 | 40.132 | met on the schematic |
+| Input offset without trim, every mismatch sample | at least -30, at most 30 | 14.13 | uV | ss_cold sample 1 | -8.9536 | 14.13 | met on the schematic |
+| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 | 32.739 | dB | tt sample 8 | 32.739 | 87.059 | met on the schematic |
+| Output ripple reduction, stretch goal | at least 30 | 32.739 | dB | tt sample 8 | 32.739 | 87.059 | met on the schematic (stretch) |
+| Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 | 33.012 | nV/rtHz | ss_hot | 22.603 | 33.012 | met on the schematic |
+| Closed-loop -3 dB bandwidth | at least 20 | 44.826 | kHz | ss_hot | 44.826 | 74.302 | met on the schematic |
+| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 | 30.77 | us | ss_hot | 21.741 | 30.77 | met on the schematic |
+| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 | 32.923 | us | ss_hot | 24.602 | 32.923 | met on the schematic (stretch) |
+| Active supply current | at most 240 | 211.48 | uA | tt | 211.48 | 211.48 | met on the schematic |
+| Power-down supply current | at most 500 | 127.42 | nA | ff_hot | 127.42 | 127.42 | met on the schematic |
+| Phase margin of the differential feedback loop | at least 45 | 101.42 | deg | tt | 101.42 | 103.37 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 62.338 | deg | tt | 62.338 | 65.968 | met on the schematic |
+| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 | 82.507 | deg | ff_hot | 82.507 | 84.711 | met on the schematic |
+| Start-up from the supply ramp to 0.1% of the final output | at most 1000 | 58.998 | us | ss_hot | 48.764 | 58.998 | met on the schematic |
+| Model against transistors, wake-up time | at most 15 | 3.6054 | % | tt | 1.4672 | 3.6054 | met on the schematic |
+| Sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 2497.1 | ns | tt | 2497.1 | 2497.1 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.217 | ns | tt | 0.217 | 0.217 | met |
+| Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+
+### signoff/sequencer.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Test-mode states missing, out of order, with wrong enables or with a wrong tick count, one strobed sequence with the RTL in d_cosim | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Ticks by which the longest test-mode state outlasts its count | at most 0 | 0 | ticks | tt | 0 | 0 | met on the schematic |
+| atest against the ripple-loop integrator output, worst one-period mean in the three test states, 10 pF and 10 MOhm tester load | at most 1 | 0.78496 | mV | ss_cold | 0.026222 | 0.78496 | met on the schematic |
+| atest in normal before the strobe, released to the tester load | at most 10 | 0.28552 | mV | ff_hot | 0.11402 | 0.28552 | met on the schematic |
+| Fall of atest after the sequence, against the 100 us decay of the tester load alone | at least 90, at most 110 | 99.757 | % | ss_cold | 99.757 | 99.817 | met on the schematic |
+
+### signoff/ripple_range.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output ripple at 200 kHz, loop off over loop on, with 10 mV of input-pair offset in either sign | at least 20 | 70.12 | dB | ss_hot offset_mv=10 | 70.12 | 95.341 | met on the schematic |
+| Input offset left by the ripple loop, with 10 mV of input-pair offset in either sign | at least -30, at most 30 | 1.5414 | uV | ss_hot offset_mv=-10 | -0.45842 | 1.5414 | met on the schematic |
+
+### signoff/input_stage.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Systematic input offset of the drawn stage, choppers held in ph1, against the specification's input offset limit | at least -30, at most 30 | -0.01494 | uV | tt | -0.01494 | 3.7603e-06 | met |
+
+### signoff/clockgen.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Chopper phase pulses shorter than 2 us, over stops, starts and power-down | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Non-overlap of ph1 and ph2 at half swing, both gaps, every edge | at least 1 | 1.5 | ns | ff_hot | 1.5 | 3.7 | met |
+| Non-overlap of ph1 and ph2 from 10% to 10% of the swing | at least 0 | 0.9 | ns | ff_hot | 0.9 | 2.5 | met |
+| Falling phase edges measured, exactly the 30 that the bench's modes allow | at least 30, at most 30 | 30 |  | tt | 30 | 30 | met |
+| Phases not held straight (ph1 high, ph2 low) while chopping is off or in power-down | at most 0 | 0 |  | tt | 0 | 0 | met |
+| tick pulses in power-down | at most 0 | 0 |  | tt | 0 | 0 | met |
+| tick pulses while chopping is off, one for each of the 4 clk periods | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met |
+| Latest rise of cint_on after wake, in ticks, -1 for a rise off a tick edge | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met |
+| Earliest rise of cint_on after wake, in ticks | at least 2 | 2 |  | tt | 2 | 2 | met |
+| Wrong static levels of int_rst, cint_on and pd_b in each mode | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Clock generator current in power-down, clk running | at most 100 | 46.004 | nA | ff_hot | 24.133 | 46.004 | met |
+
 ## Second release, extracted input stage
 
 `.ci/run` on a clean clone of commit 6c5543e (`git clone` into /tmp, empty HOME), 2026-12-24,
