@@ -346,8 +346,8 @@ offset. Each corner passed:
      - -77.3
      - -82.6
 
-These figures are from ``signoff sim signoff/sequencer.toml seq_cosim`` at each corner on
-commit 999254d's circuit, with the production test run on each run's record. On the model in
+These figures are from CI's run on a clean clone of commit 0acfd76 (``runs/signoff.md``),
+whose sequencer bench runs the production test on each corner's record. On the model in
 test mode (``model/espalto_model_test_tb.sv``, a test in ``tests/test_production_test.py``)
 the procedure reads back the model's own raw offset, residual offset and correction.
 

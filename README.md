@@ -50,7 +50,8 @@ samples a corner. Second draws of 30 samples on the same circuit,
 both rows on all 150 samples (worst offset -22.64 uV, least ripple reduction 24.38 dB). The 30 dB
 stretch of the ripple row is met on CI's draw but missed by one ss_cold sample of the second
 draws, so it is not counted as met. The rows that the third release did not touch read as on commit
-6c5543e of the second release.
+6c5543e of the second release. CI on a clean clone of commit 0acfd76 gave the same tables line
+for line, with the two production-test rows added.
 
 | Row | Limit | Worst figure | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|
@@ -94,6 +95,8 @@ draws, so it is not counted as met. The rows that the third release did not touc
 | atest against the integrator output, 10 pF and 10 MOhm tester load | at most 1 mV | 0.785 mV | ss_cold | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
 | atest in normal, released | at most 10 mV | 0.286 mV | ff_hot | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
 | Fall of atest after a sequence against the tester load's own decay | 90 to 110 % | 99.757 % | ss_cold | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
+| Limits missed by the production test on the sequencer bench's record | at most 0 | 0 | every corner | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md (0acfd76), signoff/sequencer.toml |
+| Raw offset read by the production test, 3 mV emulated | 2.7 to 3.3 mV | 3.1107 mV | ss_hot | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md (0acfd76), signoff/sequencer.toml |
 
 Noise is an estimate: a `.noise` run with the choppers held, folded at the odd harmonics of
 200 kHz (ngspice has no periodic noise analysis, and its devices are silent in a transient).

@@ -10,7 +10,9 @@ The third release's benches added about 2,000 CPU seconds: the sequencer on the 
 the model bench, the flow and the heavier supply bench. The gain bench's window was cut from
 160 to 100 us (two levels of 50 us; 81 CPU seconds against 106 s at tt, the same 39.9916 dB) and
 the supply bench's from 300 to 160 us (`doc/design_notes.rst`, "Supply bench slowed by the
-sequencer's cells"). The model bench runs the transistors' wake with the bench clock stopped
+sequencer's cells"). The run on a clean clone of commit 0acfd76, with the production test in
+the sequencer bench's post script, took 20 minutes 13 seconds and 9,139 s of user time (152 CPU
+minutes). The model bench runs the transistors' wake with the bench clock stopped
 through most of the power-down (106 to 153 CPU seconds against 410 s for the wake bench at tt).
 
 Wall time of each run in that CI run, from the modification times of each run folder's

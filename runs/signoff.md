@@ -26,6 +26,13 @@ release reads the same as in its runs below, but for the supply rows, whose benc
 the sequencer's cells and enters power-down at 40 us. The tables below are copied unchanged
 from each run's `build/signoff/NAME/spec/table.md`.
 
+`.ci/run` ran again on a clean clone of commit 0acfd76, which runs the production test on the
+sequencer bench's record and adds its two rows to `signoff/sequencer.toml`, and otherwise
+changes records, documents and a unit test: exit 0 after 20 minutes 13 seconds of wall time
+and 9,139 s of user time, the same five last lines, and every table line the same as on
+999254d. The table of `signoff/sequencer.toml` below is from that run, with the two
+production-test rows; the other tables are from 999254d and 0acfd76 alike.
+
 ### signoff/espalto.toml
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -61,6 +68,8 @@ from each run's `build/signoff/NAME/spec/table.md`.
 | atest against the ripple-loop integrator output, worst one-period mean in the three test states, 10 pF and 10 MOhm tester load | at most 1 | 0.78496 | mV | ss_cold | 0.026222 | 0.78496 | met on the schematic |
 | atest in normal before the strobe, released to the tester load | at most 10 | 0.28552 | mV | ff_hot | 0.11402 | 0.28552 | met on the schematic |
 | Fall of atest after the sequence, against the 100 us decay of the tester load alone | at least 90, at most 110 | 99.757 | % | ss_cold | 99.757 | 99.817 | met on the schematic |
+| Limits missed by the production test on the sequence, offset and ripple reduction | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Raw offset read by the production test in the chopping-off state, 3 mV emulated | at least 2.7, at most 3.3 | 3.1107 | mV | ss_hot | 2.9332 | 3.1107 | met on the schematic |
 
 ### signoff/ripple_range.toml
 
