@@ -391,8 +391,8 @@ the sizing comments of the ripple loop).
 
 The clock generator is a netlist of kit cells (``spice/espalto_clockgen.spice``), and the
 sequencer is synthesised from ``rtl/espalto_seq.sv``. Its routed block through the kit's
-OpenROAD flow is 2316 um2 with 89 cells, with 0.217 ns of hold slack and no routing violation
-(CI's run on commit 999254d). The flow's own synthesis uses a few cells (dfstp, hold buffers)
+OpenROAD flow has a die of 2316.5 um2 with 89 cells besides fill, 0.217 ns of hold slack and no
+routing violation (CI's run on a clean clone of commit 0acfd76, the flow's final report). The flow's own synthesis uses a few cells (dfstp, hold buffers)
 that the netlist simulated in the supply bench does not, because that netlist is restricted
 to the kit cells whose extracted layout the benches list.
 

@@ -12,7 +12,8 @@ the model bench, the flow and the heavier supply bench. The gain bench's window 
 the supply bench's from 300 to 160 us (`doc/design_notes.rst`, "Supply bench slowed by the
 sequencer's cells"). The run on a clean clone of commit 0acfd76, with the production test in
 the sequencer bench's post script, took 20 minutes 13 seconds and 9,139 s of user time (152 CPU
-minutes). The model bench runs the transistors' wake with the bench clock stopped
+minutes). The commits after 0acfd76 change records and documents only
+(README.md, doc/datasheet.rst, runs/), none of which CI reads. The model bench runs the transistors' wake with the bench clock stopped
 through most of the power-down (106 to 153 CPU seconds against 410 s for the wake bench at tt).
 
 Wall time of each run in that CI run, from the modification times of each run folder's
