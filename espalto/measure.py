@@ -152,24 +152,49 @@ def closed_loop_gain(time, vout, vin, fchop, periods, t_switch):
 
 # Ripple at the chopper frequency
 
-def ripple_amplitude(time, values, fchop, periods, end, points_per_period=2048):
-    """Peak amplitude of the Fourier component at fchop over whole periods ending at `end`."""
+def _period_samples(time, values, fchop, periods, end, points_per_period):
+    """Uniform samples over whole periods ending at `end`, with the drift removed.
+
+    Returns (grid, samples, start). A ramp leaks into every harmonic and into the
+    peak-to-peak, while a periodic signal has equal end periods and is left alone.
+    """
     start, end = period_window(time, fchop, periods, end)
     period = 1.0 / fchop
     count = int(periods) * points_per_period
     grid = start + np.arange(count) * (period / points_per_period)
     samples = np.interp(grid, time, values)
-
-    # remove the drift between the first and last period
-    # A ramp leaks into the fchop bin, while a periodic signal has equal end periods and is left alone.
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("waveform is not finite in the ripple window")
     if periods > 1:
         first = window_mean(time, values, start, start + period)
         last = window_mean(time, values, end - period, end)
         centre = (start + end) / 2
         samples = samples - (last - first) * (grid - centre) / (end - start - period)
+    return grid, samples, start
 
-    phase = np.exp(-2j * np.pi * fchop * (grid - start))
+
+def _harmonic(grid, samples, start, frequency):
+    phase = np.exp(-2j * np.pi * frequency * (grid - start))
     return 2.0 * abs(np.mean(samples * phase))
+
+
+def ripple_amplitude(time, values, fchop, periods, end, points_per_period=2048):
+    """Peak amplitude of the Fourier component at fchop over whole periods ending at `end`."""
+    grid, samples, start = _period_samples(time, values, fchop, periods, end, points_per_period)
+    return _harmonic(grid, samples, start, fchop)
+
+
+def ripple_components(time, values, fchop, periods, end, points_per_period=2048):
+    """Components at fchop and 2 fchop (peak amplitudes) and the peak-to-peak.
+
+    All three are read over whole periods ending at `end`, after the drift between the
+    first and last period is removed. The peak-to-peak is that of the samples on a grid of
+    points_per_period a period, so a spike narrower than a grid step can be missed.
+    """
+    grid, samples, start = _period_samples(time, values, fchop, periods, end, points_per_period)
+    first = _harmonic(grid, samples, start, fchop)
+    second = _harmonic(grid, samples, start, 2 * fchop)
+    return first, second, float(np.max(samples) - np.min(samples))
 
 
 def ripple_reduction(time, vout, fchop, periods, t_on, points_per_period=2048):

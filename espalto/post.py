@@ -47,6 +47,14 @@ def chop_figures(args):
     offset = measure.input_offset(time, vout, args.fchop, args.periods, args.gain)
     off, on, reduction = measure.ripple_reduction(time, vout, args.fchop, args.periods, args.t_on)
 
+    # the whole output ripple, loop off and on: its component at twice the chopper
+    # frequency (the ripple loop's own triangle through Gm3 and CH2) and its peak-to-peak,
+    # and the move of the output mean when the loop turns on, referred to the input
+    _, second_off, pp_off = measure.ripple_components(time, vout, args.fchop, args.periods, args.t_on)
+    _, second_on, pp_on = measure.ripple_components(time, vout, args.fchop, args.periods, time[-1])
+    shift = (measure.period_mean(time, vout, args.fchop, args.periods, time[-1])
+             - measure.period_mean(time, vout, args.fchop, args.periods, args.t_on)) / args.gain
+
     # settling of the ripple-loop integrator
     # The integrator can settle near zero, so its band is 2% of its step, and at least
     # 1 mV, which is 20 nA of Gm3 current or 27 uV at the input.
@@ -68,7 +76,10 @@ def chop_figures(args):
 
     return [("offset_uv", offset * 1e6), ("ripple_off_mv", off * 1e3), ("ripple_on_mv", on * 1e3),
             ("ripple_reduction_db", reduction), ("rrl_settle_us", settle * 1e6),
-            ("rrl_overshoot_pct", overshoot), ("rrl_release_step_mv", (loop_start - initial) * 1e3)]
+            ("rrl_overshoot_pct", overshoot), ("rrl_release_step_mv", (loop_start - initial) * 1e3),
+            ("ripple_2f_off_uv", second_off * 1e6), ("ripple_2f_on_uv", second_on * 1e6),
+            ("ripple_pp_off_uv", pp_off * 1e6), ("ripple_pp_on_uv", pp_on * 1e6),
+            ("loop_shift_uv", shift * 1e6)]
 
 
 def wake_figures(args):

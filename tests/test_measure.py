@@ -111,6 +111,60 @@ def test_ripple_reduction_windows(before, after):
     assert reduction == pytest.approx(20 * math.log10(before / after), abs=0.02)
 
 
+def test_components_of_two_sines():
+    time = uneven_time(60e-6)
+    values = (0.8 + 30e-6 * np.sin(2 * math.pi * FCHOP * time + 0.4)
+              + 50e-6 * np.cos(4 * math.pi * FCHOP * time - 1.3) + 20.0 * time)
+    first, second, peak = measure.ripple_components(time, values, FCHOP, 8, time[-1])
+    print(f"fchop {first * 1e6:.3f} uV, 2 fchop {second * 1e6:.3f} uV, pp {peak * 1e6:.3f} uV")
+    assert first == pytest.approx(30e-6, rel=2e-3)
+    assert second == pytest.approx(50e-6, rel=2e-3)
+    # peak-to-peak of the sum, found on a fine grid of one period
+    phase = np.linspace(0.0, 1.0, 200001)
+    wave = 30e-6 * np.sin(2 * math.pi * phase + 0.4) + 50e-6 * np.cos(4 * math.pi * phase - 1.3)
+    assert peak == pytest.approx(np.ptp(wave), rel=2e-3)
+
+
+def test_components_of_a_triangle():
+    time = uneven_time(60e-6)
+    values = triangle(time, 1e-3)
+    first, second, peak = measure.ripple_components(time, values, FCHOP, 4, time[-1])
+    # an even-symmetric triangle has odd harmonics only
+    assert first == pytest.approx(8e-3 / math.pi ** 2, rel=1e-3)
+    assert second < 1e-3 * first
+    # the run's own points are 1/200 of a period apart, so a vertex may be cut by 1%
+    assert peak == pytest.approx(2e-3, rel=1e-2)
+    assert peak <= 2e-3
+
+
+def test_components_swapped_windows():
+    t_on = 50e-6
+    time = uneven_time(100e-6, [t_on])
+    small = 5e-6 * np.sin(4 * math.pi * FCHOP * time)
+    large = 80e-6 * np.sin(4 * math.pi * FCHOP * time)
+    values = np.where(time <= t_on, small, large)
+    before = measure.ripple_components(time, values, FCHOP, 8, t_on)
+    after = measure.ripple_components(time, values, FCHOP, 8, time[-1])
+    assert before[1] == pytest.approx(5e-6, rel=2e-3)
+    assert after[1] == pytest.approx(80e-6, rel=2e-3)
+    swapped = np.where(time <= t_on, large, small)
+    assert measure.ripple_components(time, swapped, FCHOP, 8, t_on)[1] == pytest.approx(80e-6, rel=2e-3)
+    assert measure.ripple_components(time, swapped, FCHOP, 8, time[-1])[1] == pytest.approx(5e-6, rel=2e-3)
+
+
+def test_components_garbled_input():
+    time = uneven_time(60e-6)
+    values = 1e-3 * np.sin(4 * math.pi * FCHOP * time)
+    broken = values.copy()
+    broken[len(broken) - 100] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.ripple_components(time, broken, FCHOP, 8, time[-1])
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.ripple_components(time, values, FCHOP, 8, 30e-6)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.ripple_components(time, values, FCHOP, 1.5, time[-1])
+
+
 # Settling
 
 @pytest.mark.parametrize("final, tau, tol", [(0.5, 10e-6, 1e-3), (-0.3, 20e-6, 5e-4), (0.05, 2e-6, 0.02)])

@@ -50,13 +50,24 @@ def test_chop(run_folder, capsys):
     code, figures, _ = run(CHOP, capsys)
     assert code == 0
     assert list(figures) == ["offset_uv", "ripple_off_mv", "ripple_on_mv", "ripple_reduction_db", "rrl_settle_us",
-                             "rrl_overshoot_pct", "rrl_release_step_mv"]
-    assert figures["offset_uv"] == pytest.approx(12.0, abs=0.01)
+                             "rrl_overshoot_pct", "rrl_release_step_mv", "ripple_2f_off_uv", "ripple_2f_on_uv",
+                             "ripple_pp_off_uv", "ripple_pp_on_uv", "loop_shift_uv"]
+    # 12 uV, and 5 uV more once the loop is on
+    assert figures["offset_uv"] == pytest.approx(17.0, abs=0.01)
+    assert figures["loop_shift_uv"] == pytest.approx(5.0, abs=0.01)
 
     # 30 mV triangle before t_on, 3 mV sine after it
     assert figures["ripple_off_mv"] == pytest.approx(24.317, rel=1e-3)
     assert figures["ripple_on_mv"] == pytest.approx(3.0, rel=5e-3)
     assert figures["ripple_reduction_db"] == pytest.approx(18.176, abs=0.05)
+
+    # The triangle has no even harmonic; the loop-on window holds 0.4 mV at 400 kHz, read
+    # within 1% from the case's 40 points a period. Peak-to-peak: 60 mV for the triangle,
+    # 6.008 mV for the two sines.
+    assert figures["ripple_2f_off_uv"] < 0.1
+    assert figures["ripple_2f_on_uv"] == pytest.approx(400.0, rel=0.02)
+    assert figures["ripple_pp_off_uv"] == pytest.approx(60000.0, rel=1e-3)
+    assert figures["ripple_pp_on_uv"] == pytest.approx(6008.4, rel=0.01)
 
     # tau 2 us to 2%, centred one-period average
     assert figures["rrl_settle_us"] == pytest.approx(8.320, abs=0.01)
@@ -155,7 +166,7 @@ def test_command_line_success():
     result = command(CHOP, "tests/cases")
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    assert "offset_uv = 12" in result.stdout
+    assert "offset_uv = 17" in result.stdout
 
 
 def test_command_line_failure():

@@ -58,12 +58,14 @@ def make_gain():
 
 
 def make_chop():
-    # +12 uV offset, triangle ripple of 30 mV peak before t_on, 3 mV sine after it
+    # +12 uV offset, triangle ripple of 30 mV peak before t_on; after it a 3 mV sine, a
+    # 0.4 mV sine at twice the chopper frequency and a 0.5 mV move of the mean (5 uV at the input)
     t_on, end = 50e-6, 100e-6
     time = time_grid(end, [t_on], points_per_period=40)
     loop_off = np.where(time <= t_on, 1.0, np.exp(-(time - t_on) / 1e-6))
     vout = 100 * 12e-6 + loop_off * triangle(time, 30e-3) \
-        + (1 - loop_off) * 3e-3 * np.sin(2 * math.pi * FCHOP * time + 0.7)
+        + (1 - loop_off) * (3e-3 * np.sin(2 * math.pi * FCHOP * time + 0.7)
+                            + 0.4e-3 * np.sin(4 * math.pi * FCHOP * time) + 0.5e-3)
 
     # integrator rising to 50 mV with tau 2 us, chopper ripple on top
     vint = 50e-3 * step_response(time, t_on, 2e-6) + triangle(time, 5e-3)
