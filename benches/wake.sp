@@ -20,12 +20,14 @@ roffset xcore.foldp 0 620k
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xcore.xrrl.cint_outp) v(xcore.xrrl.cint_inp) v(xcore.xrrl.cint_outn) v(xcore.xrrl.cint_inn)
+save v(outp) v(outn) v(xcore.xrrl.cint_outp) v(xcore.xrrl.cint_inp) v(xcore.xrrl.cint_outn) v(xcore.xrrl.cint_inn) v(xcore.xrrl.hold_p) v(xcore.xrrl.hold_n)
 tran 10n 1400u 0 100n
 let vout = v(outp) - v(outn)
 let vcint = v(xcore.xrrl.cint_outp) - v(xcore.xrrl.cint_inp) - v(xcore.xrrl.cint_outn) + v(xcore.xrrl.cint_inn)
+let vhold = v(xcore.xrrl.hold_p) - v(xcore.xrrl.hold_n)
+let vhold_cm = (v(xcore.xrrl.hold_p) + v(xcore.xrrl.hold_n)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt vout vcint
+wrdata wake.txt vout vcint vhold vhold_cm
 .endc
 .end

@@ -5,7 +5,7 @@ set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 rcfile=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc
-cells="espalto_bias espalto_input_stage espalto_second_stage espalto_feedback espalto_cmfb espalto_rrl"
+cells="${CELLS:-espalto_bias espalto_input_stage espalto_second_stage espalto_feedback espalto_cmfb espalto_rrl}"
 scale=0.8
 limit=300000
 

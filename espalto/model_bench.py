@@ -42,6 +42,7 @@ T_RRL_ISOLATE = 30e-6
 T_RRL_PD = 32.5e-6
 T_RRL_END = T_RRL_PD + 1000e-6
 RRL_TRIANGLE = 25e-3
+HOLD_SETTLE = 10e-6
 
 # Design values that the bench passes without a run
 FIXED = {
@@ -50,6 +51,7 @@ FIXED = {
     "offset_residual": 0.0,           # with both loops on it only shifts the final value that wake is read against
     "noise_density": 0.0,             # ngspice's transient is noiseless, so the model runs noiseless too
     "time_step": 10e-9,
+    "hold_share": 6.0 / 7.0,          # Ct of 6 pF shared with Ch of 1 pF
 }
 
 
@@ -251,16 +253,17 @@ xrrl vdd 0 outp outn foldp foldn sp sn vbn vbp vcn vcp pd pd_b ph1 ph1_b ph2 ph2
 .control
 set num_threads=1
 save i(vfp) i(vfn) v(outp) v(outn) v(xrrl.int_outp) v(xrrl.int_outn)
-+ v(xrrl.cint_outp) v(xrrl.cint_inp) v(xrrl.cint_outn) v(xrrl.cint_inn)
++ v(xrrl.cint_outp) v(xrrl.cint_inp) v(xrrl.cint_outn) v(xrrl.cint_inn) v(xrrl.hold_p) v(xrrl.hold_n)
 tran 10n {T_RRL_END * 1e6:.3f}u 0 100n
 let gm3_current = i(vfp) - i(vfn)
 let vint = v(xrrl.int_outp) - v(xrrl.int_outn)
 let vint_cm = (v(xrrl.int_outp) + v(xrrl.int_outn)) / 2
 let vcint = v(xrrl.cint_outp) - v(xrrl.cint_inp) - v(xrrl.cint_outn) + v(xrrl.cint_inn)
+let vhold = v(xrrl.hold_p) - v(xrrl.hold_n)
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata rrl.txt gm3_current vint vint_cm vcint vout
+wrdata rrl.txt gm3_current vint vint_cm vcint vhold vout
 .endc
 .end
 """
@@ -459,8 +462,36 @@ def rrl_figures(table):
     if end / start <= 0:
         raise MeasureError("Cint changes sign in power-down")
     droop = -math.log(end / start) / (T_RRL_END - T_RRL_PD)
+
+    # relative droop of the isolated hold nodes over the same power-down
+    # Gm3's sources fall as pd turns their sinks off and step each gate through Cgs, a step
+    # that reverses at wake, so the droop is read from HOLD_SETTLE after pd.
+    vhold = measure.column(table, "vhold")
+    hold_start = measure.value_at(time, vhold, T_RRL_PD + HOLD_SETTLE)
+    hold_end = measure.value_at(time, vhold, T_RRL_END)
+    if abs(hold_start) < 1e-3:
+        raise MeasureError(f"the hold nodes hold only {hold_start * 1e3:.3g} mV, too little to read their droop")
+    if hold_end / hold_start <= 0:
+        raise MeasureError("the hold nodes change sign in power-down")
+    hold_droop = -math.log(hold_end / hold_start) / (T_RRL_END - T_RRL_PD - HOLD_SETTLE)
     return {"sense": sense, "gm3": gm3, "int_cm": int_cm, "cint_droop": droop,
-            "cint_stored": start, "cint_droop_v": abs(start) - abs(end)}
+            "cint_stored": start, "cint_droop_v": abs(start) - abs(end), "hold_droop": hold_droop,
+            "hold_stored": hold_start, "hold_droop_v": abs(hold_start) - abs(hold_end)}
+
+
+def edge_kick(table, bandwidth):
+    """Output step at each chopper edge, from the 2 fchop component of the settled output.
+
+    A step J every half period Th, decaying with the closed loop's tau, has a component at
+    1/Th of 2 J / (Th sqrt(1/tau^2 + w^2)).
+    """
+    time = table["time"]
+    vout = measure.column(table, "vout")
+    _, second, _ = measure.ripple_components(time, vout, FCHOP, 4, time[-1])
+    half = PERIOD / 2
+    tau = 1 / (2 * math.pi * bandwidth)
+    omega = 2 * math.pi * 2 * FCHOP
+    return second * half * math.sqrt(1 / tau ** 2 + omega ** 2) / 2, second
 
 
 def settle_delay(time, vout, start, stop, final, tau, level=0.01):
@@ -564,6 +595,7 @@ def model_parameters(gain, bandwidth, miller, rrl, startup):
         "integrator_gain": startup["integrator_sign"] * gm1 / rrl["gm3"],
         "integrator_cm": rrl["int_cm"],
         "cint_droop": rrl["cint_droop"],
+        "hold_droop": rrl["hold_droop"],
         "wake_delay": startup["wake_delay"],
         "reconnect_ticks": float(startup["reconnect_ticks"]),
         "idd_active": startup["idd_active"],
@@ -626,6 +658,9 @@ def figures(config):
     transistor_ticks = reconnect_ticks(transistor_table["time"], measure.column(transistor_table, "cint_on"),
                                        measure.column(transistor_table, "clock"), T_WAKE, config["vdd"])
 
+    # the chopper edges' kick, read from the transistors' settled output
+    parameters["edge_kick"], ripple_2f = edge_kick(transistor_table, bandwidth)
+
     # the model's wake
     cpu["model"] = run_model(parameters, config)
     model = wake_time(measure.read_table(folder / "model_wake.txt"), T_END)
@@ -648,6 +683,11 @@ def figures(config):
         ("cint_stored_mv", rrl["cint_stored"] * 1e3),
         ("cint_droop_mv", rrl["cint_droop_v"] * 1e3),
         ("cint_droop_per_s", parameters["cint_droop"]),
+        ("hold_stored_mv", rrl["hold_stored"] * 1e3),
+        ("hold_droop_mv", rrl["hold_droop_v"] * 1e3),
+        ("hold_droop_per_s", parameters["hold_droop"]),
+        ("transistor_ripple_2f_uv", ripple_2f * 1e6),
+        ("edge_kick_uv", parameters["edge_kick"] * 1e6),
         ("wake_delay_us", parameters["wake_delay"] * 1e6),
         ("reconnect_ticks", startup["reconnect_ticks"]),
         ("transistor_reconnect_ticks", transistor_ticks),

@@ -87,6 +87,8 @@ def wake_figures(args):
     time = table["time"]
     vout = measure.column(table, args.vout)
     vcint = measure.column(table, args.vcint)
+    vhold = measure.column(table, args.vhold)
+    vhold_cm = measure.column(table, args.vhold_cm)
     if not args.t_ramp < args.t_pd < args.t_wake < time[-1]:
         raise MeasureError("times must satisfy t_ramp < t_pd < t_wake < end of run")
 
@@ -99,9 +101,17 @@ def wake_figures(args):
     wake = measure.settling_time(time, vout, args.fchop, args.t_wake, final, 0.001)
     wake_fine = measure.settling_time(time, vout, args.fchop, args.t_wake, final, 0.0005)
 
+    # droop of Cint and of the hold nodes before Gm3 over the power-down
+    # Gm3's sources fall as its sinks turn off and pull each gate through Cgs, a step that
+    # reverses at wake, so the hold nodes are read from hold_settle after pd.
     droop = measure.droop(time, vcint, args.t_pd, args.t_wake)
+    if not args.t_pd + args.hold_settle < args.t_wake:
+        raise MeasureError("hold_settle reaches past the wake")
+    hold_droop = measure.droop(time, vhold, args.t_pd + args.hold_settle, args.t_wake)
+    hold_cm_droop = measure.droop(time, vhold_cm, args.t_pd + args.hold_settle, args.t_wake)
     return [("powerup_us", powerup * 1e6), ("wake_us", wake * 1e6), ("wake_fine_us", wake_fine * 1e6),
-            ("cint_droop_mv", droop * 1e3)]
+            ("cint_droop_mv", droop * 1e3), ("hold_droop_mv", hold_droop * 1e3),
+            ("hold_cm_droop_mv", hold_cm_droop * 1e3)]
 
 
 def noise_figures(args):
@@ -147,6 +157,10 @@ def parser():
     sub.add_argument("--periods", type=int, default=8)
     sub.add_argument("--vout", default="vout", help="differential output column")
     sub.add_argument("--vcint", default="vcint", help="Cint differential voltage column")
+    sub.add_argument("--vhold", default="vhold", help="hold nodes' differential voltage column")
+    sub.add_argument("--vhold-cm", default="vhold_cm", help="hold nodes' mean voltage column")
+    sub.add_argument("--hold-settle", type=float, default=10e-6,
+                     help="time after pd from which the hold nodes' droop is read, s")
 
     sub = bench("noise", noise_figures, "chopped input noise folded from a held-chopper spectrum")
     sub.add_argument("--f", type=float, default=10.0, help="frequency of the figure in Hz")

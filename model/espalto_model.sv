@@ -21,6 +21,9 @@ module espalto_model #(
     parameter real integrator_gain = 20.0,       // integrator differential output per volt of correction, V/V (signed)
     parameter real integrator_cm = 0.9,          // integrator output common mode, V
     parameter real cint_droop = 0.0,             // relative droop rate of the isolated Cint, 1/s
+    parameter real hold_share = 6.0 / 7.0,       // Ct / (Ct + Ch), the share of a step that reaches Gm3 each period
+    parameter real hold_droop = 0.0,             // relative droop rate of the isolated hold nodes, 1/s
+    parameter real edge_kick = 0.0,              // output step at each chopper edge, which leaves a 2 fchop sawtooth, V
 
     // wake and supply
     parameter real wake_delay = 0.5e-6,          // from pd falling to the start of linear settling, s
@@ -84,6 +87,7 @@ module espalto_model #(
     // analog state
     real vdiff, vcm;                // output, differential and common mode
     real correction;                // offset held on Cint, referred to the input
+    real held;                      // correction on the hold nodes at Gm3's gates
     real uncorrected, chopped, error_in, target;
     real settle, relax, sigma;
     integer seed;
@@ -92,22 +96,33 @@ module espalto_model #(
         vdiff = 0.0;
         vcm = 0.0;
         correction = 0.0;
+        held = 0.0;
         seed = 1;
     end
+
+    // share the tracked correction with Gm3's gates as phase 2 starts
+    // Ct tracks the integrator through phase 1, so the step is the correction at that edge.
+    always @(posedge clk_chop)
+        if (cint_on && !int_rst) held = held + hold_share * (correction - held);
+
+    // kick the output at both chopper edges
+    always @(clk_chop) if (amplifier_on) vdiff = vdiff + edge_kick;
 
     // update the loops each time step
     always begin
         #(time_step * 1.0e9);
         amplifier_on = !pd && ($realtime - released_at >= wake_delay * 1.0e9);
 
-        // ripple-loop correction, applied by Gm3 only while Cint is connected
-        uncorrected = offset_raw - (cint_on ? correction : 0.0);
-        if (int_rst)
+        // ripple-loop correction, integrated on Cint and applied by Gm3 from the hold nodes
+        uncorrected = offset_raw - held;
+        if (int_rst) begin
             correction = 0.0;
-        else if (cint_on && amplifier_on)
+            held = 0.0;
+        end else if (cint_on && amplifier_on)
             correction = correction + uncorrected * time_step / rrl_time_constant;
         else
             correction = correction * (1.0 - cint_droop * time_step);
+        if (!cint_on) held = held * (1.0 - hold_droop * time_step);
 
         // chopped input offset: a square at fchop, or DC with the choppers held in phase 1
         chopped = (clk_chop ? -uncorrected : uncorrected);

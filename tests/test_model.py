@@ -119,15 +119,17 @@ def test_reconnect_ticks_without_a_rise_fails():
 
 # Ripple-loop block
 
-def rrl_table(stored=-0.04, droop=2e-6):
+def rrl_table(stored=-0.04, droop=2e-6, held=7e-3, hold_droop=0.1e-3):
     time = np.arange(0, model_bench.T_RRL_END + 1e-9, 50e-9)
     integrate = np.clip(time - model_bench.T_RRL_RELEASE, 0, None)
     vint = -2e3 * integrate
     current = 28e-6 * 2e3 * integrate
     vcint = np.where(time < model_bench.T_RRL_PD, stored,
                      stored - np.sign(stored) * droop * (time - model_bench.T_RRL_PD) / 1e-3)
+    vhold = np.where(time < model_bench.T_RRL_PD, held,
+                     held - np.sign(held) * hold_droop * (time - model_bench.T_RRL_PD) / 1e-3)
     return Table({"time": time, "gm3_current": current, "vint": vint, "vint_cm": np.full_like(time, 0.88),
-                  "vcint": vcint, "vout": np.zeros_like(time)})
+                  "vcint": vcint, "vhold": vhold, "vout": np.zeros_like(time)})
 
 
 def test_rrl_rates_and_droop():
@@ -137,6 +139,10 @@ def test_rrl_rates_and_droop():
     assert figures["sense"] == pytest.approx(28e-6 * 2e3 / 40e3, rel=1e-6)
     assert figures["int_cm"] == pytest.approx(0.88)
     assert figures["cint_droop"] == pytest.approx(-math.log(1 - 2e-6 / 0.04) / 1e-3, rel=1e-6)
+    # the hold nodes are read from 10 us into the power-down
+    start = 7e-3 - 0.1e-3 * 0.01
+    assert figures["hold_droop"] == pytest.approx(-math.log((7e-3 - 0.1e-3) / start) / 0.99e-3, rel=1e-6)
+    assert figures["hold_droop_v"] == pytest.approx(0.099e-3, rel=1e-6)
 
 
 def test_rrl_run_that_stops_early_fails():
@@ -150,6 +156,24 @@ def test_rrl_run_that_stops_early_fails():
 def test_rrl_with_an_empty_cint_fails():
     with pytest.raises(MeasureError, match="too little"):
         model_bench.rrl_figures(rrl_table(stored=1e-5))
+
+
+def test_rrl_with_empty_hold_nodes_fails():
+    with pytest.raises(MeasureError, match="hold nodes hold only"):
+        model_bench.rrl_figures(rrl_table(held=1e-5))
+
+
+def test_edge_kick_from_a_sawtooth():
+    # steps of 250 uV at every chopper edge, decaying with the closed loop's tau
+    bandwidth = 58e3
+    tau = 1 / (2 * math.pi * bandwidth)
+    half = model_bench.PERIOD / 2
+    time = np.arange(0, 40e-6, 2e-9)
+    since = np.mod(time, half)
+    vout = 0.1 + 250e-6 * np.exp(-since / tau) / (1 - math.exp(-half / tau))
+    kick, second = model_bench.edge_kick(Table({"time": time, "vout": vout}), bandwidth)
+    print(f"kick {kick * 1e6:.2f} uV from {second * 1e6:.2f} uV at 2 fchop")
+    assert kick == pytest.approx(250e-6, rel=0.01)
 
 
 # Settings and the command

@@ -100,6 +100,9 @@ def test_wake(run_folder, capsys):
     assert figures["wake_us"] == pytest.approx(34.745, abs=0.01)
     assert figures["wake_fine_us"] == pytest.approx(38.211, abs=0.01)
     assert figures["cint_droop_mv"] == pytest.approx(-1.5, abs=1e-4)
+    # read from 10 us after pd, a quarter of the way into the 40 us power-down
+    assert figures["hold_droop_mv"] == pytest.approx(-0.15, abs=1e-4)
+    assert figures["hold_cm_droop_mv"] == pytest.approx(-22.5, abs=1e-3)
 
 
 def test_noise(run_folder, capsys):

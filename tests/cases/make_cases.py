@@ -98,8 +98,13 @@ def make_wake():
     vout = vout + np.where(running, triangle(time, 2e-3), 0.0)
 
     # Cint holds 40 mV and droops linearly by 1.5 mV while powered down
-    vcint = 40e-3 - 1.5e-3 * np.clip((time - t_pd) / (t_wake - t_pd), 0.0, 1.0)
-    write("wake.txt", {"time": time, "vout": vout, "vcint": vcint})
+    powered_down = np.clip((time - t_pd) / (t_wake - t_pd), 0.0, 1.0)
+    vcint = 40e-3 - 1.5e-3 * powered_down
+
+    # the hold nodes keep 7 mV between them and lose 0.2 mV, and their mean falls by 30 mV
+    vhold = 7e-3 - 0.2e-3 * powered_down
+    vhold_cm = 0.9 - 30e-3 * powered_down
+    write("wake.txt", {"time": time, "vout": vout, "vcint": vcint, "vhold": vhold, "vhold_cm": vhold_cm})
 
 
 def make_noise():
