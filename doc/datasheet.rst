@@ -183,7 +183,7 @@ Unless a row says otherwise, each figure is from CI's run on a clean clone of co
      - 240 uA at tt
    * - Power-down supply current
      - clk running, sequencer included
-     - 29.8 nA (run ``build/work/lead/new``, tt)
+     - 29.8 nA (``signoff sim`` of the supply bench at tt)
      - 127.4 nA (ff_hot)
      - 500 nA at ff_hot
    * - Phase margin, differential loop

@@ -774,7 +774,7 @@ number of time points stayed the same, but each run took about 440 CPU seconds a
 100 s before, because the cells triple the devices that every time point evaluates. The
 bench now enters power-down at 40 us instead of 100 us, reads the active current from 20
 to 40 us and the power-down current from 140 to 160 us, 100 us after pd. A run with more
-windows (``build/work/lead/supply_short``, tt and ff_hot, pd at 60 us) showed the active
+windows (a ``signoff sim`` run of a copy of the supply bench at tt and ff_hot, pd at 60 us) showed the active
 current already settled 20 us after start, and the power-down current at ff_hot within
 0.1 nA of its value 100 us later (127.42 nA against 127.38 nA). The sequencer adds 0.6 nA
 at tt and 7 nA at ff_hot to the power-down current (29.05 to 29.70 nA and 120.36 to
@@ -829,3 +829,95 @@ settles smoothly. The model bench's transistor wake starts in power-down instead
 supply ramp, stops the clock 10 us into the power-down and restarts it on whole periods
 20.1 us before the wake. At tt it reads 21.764 us against 21.741 us from the wake bench, and
 its transient takes 106 to 153 CPU seconds against 410 s for the wake bench's.
+
+The ripple loop's own triangle
+------------------------------
+Each current buffer carries about 0.3 uA from a PMOS source and an NMOS sink, and their
+mismatch dI is a DC current at the buffer output. CH3 turns it into a square at the chopper
+frequency f into Cint, so each integrator output carries a triangle of
+
+    Vpp = dI / (2 f Cint)
+
+0.3 to 2.5 mV at Cint = 30 pF. While the integrator output drove Gm3 directly, Gm3 turned the
+triangle into a fold-node current and CH2 turned that into an output ripple at 2f and a shift
+of the output mean. On CI's draw of the third release (``runs/ripple_hold.md``, commit
+ef853ad) the 400 kHz component with the loop on was larger than with the loop off on 30 of 32
+samples, up to 409 uV at ss_cold, and the output mean moved by up to 14 uV at the input when
+the loop turned on. That move was most of each sample's offset: the loop-off means lay within
+3 uV of zero.
+
+Hold before Gm3
+---------------
+A sample-and-hold now stands between each integrator output and Gm3's gate. A track capacitor
+Ct follows the integrator output through ph1, and in ph2 it shares its charge with the hold
+capacitor Ch on Gm3's gate, so Gm3 sees a staircase that steps once a period by
+
+    dVh = k (Vt - Vh),  k = Ct / (Ct + Ch)
+
+The loop's equilibrium is set by the net charge into Cint over a period, so the point of the
+triangle that Ct samples (its end of ph1 vertex) only shifts the integrator's output, which the
+loop takes up. Ch is 1 pF. The share switch leaves a charge that depends on the held voltage
+(about 0.15 fC between the sides at 10 mV of pair offset), which on Ch is a square in step with
+CH2 that the loop cannot see, under 3 uV at the input at 1 pF. Ct was first 3 pF (k = 3/4),
+which left the sampled loop 10.6% of overshoot at ss_cold, where the loop is fastest (settling
+in 9 to 34 us). At 6 pF (k = 6/7) the overshoot is 1.8 to 4.2% there.
+
+Both switches of each path are in series with a cint_on switch, so nothing is tracked or
+shared in power-down or after wake until Cint is reconnected. While int_rst is high, Ct is
+tied to the reset integrator output and Ch to Ct, and two equalising switches join the sides,
+so the chopping-off and ripple-loop-off states keep no correction. In the sequencer bench on
+the transistors (3 mV of emulated pair offset, tt) the production test reads a raw offset of
+3.02 mV with chopping off and a ripple reduction of 79.5 dB from the ripple-loop-off state,
+and ``prod_raw_offset`` and ``prod_ripple_reduction`` hold both at every corner.
+
+In power-down Ch keeps the correction, so Gm3 corrects from the first moment of wake. Pd turns
+off Gm3's sinks, its sources fall and pull each gate through Cgs, a step of about 6 mV between
+the sides at tt that reverses at wake, so the wake bench reads the hold nodes' droop from 10 us
+after pd. Over the rest of the 1 ms it is 0.36 mV at tt and 0.63 mV at ff_hot (scratch runs of
+the wake bench on the netlist of commit 74e8375). Ch's reset switch first came from the
+integrator output, which collapses in power-down; from Ct it sees only the few millivolts
+between Ct and Ch, and the droop at ff_hot fell from 0.86 to 0.63 mV.
+
+With the hold the loop adds nothing at 400 kHz: on CI's draw the component with the loop on is
+within a few microvolts of the loop-off one, the loop shift is about 1 uV but at ss_cold, and
+the offsets lie within -2.3 to 6.1 uV (``runs/ripple_hold.md``).
+
+400 kHz with the loop off
+-------------------------
+What is left at 400 kHz is there with the loop off as well, 6 to 150 uV on CI's draw. The
+output steps by the same amount and sign at every chopper edge and decays at the closed loop's
+bandwidth between edges, a sawtooth at 2f. A step of the same sign at both edges is charge put
+in after CH2 (the fold nodes or the second stage), by switch mismatch or unequal clock
+coupling, since charge put in before CH1 would change sign with the phase. It does not depend
+on the offset, so the ripple loop cannot remove it. The aim of 20 uV on every sample is
+missed, and ``ripple_2f`` stays in ``signoff/pending`` with the figures of CI's run. The model
+carries it as an output step at each chopper edge, read from the 2f component of the model
+bench's own settled transistor run.
+
+Wake tail through the hold's staircase
+--------------------------------------
+At tt the wake slowed from 21.7 to 31.5 us. The output mean is independent of the correction
+while the correction stands still, because the uncorrected offset is chopped. A correction
+that steps once a period is not: in the period in which Gm3's gate moves by dVh, the two
+phases see different offsets, and the output mean carries about half the step. After wake,
+Cint is reconnected while the output is still settling (one tick after wake at tt, see "Cint
+reconnected on the first tick in the whole core"), and the charge that the output's movement
+sends through Cs moves the integrator by about 1.5 mV, 2% of its correction at 3 mV of pair
+offset. The loop takes that back over about 40 us in small steps, and their half steps hold the
+output 0.1 to 0.2 mV off its final value, at the edge of the 0.1% band. Before the hold the
+same kick moved the correction smoothly and left the output mean alone.
+
+The model now holds the correction on the hold nodes, shares it once a period as phase 2
+starts, and lets Cint integrate the demodulated output movement,
+
+    d(correction) = rrl_sense x s(t) x d(vout) / gain,   rrl_sense = sense x |gain| / gm1
+
+where s(t) is +1 in phase 1 and -1 in phase 2 and sense is the block run's Gm3 current per
+output slope, so the loop and the reconnection kick follow from one equation. Over a period
+this gives the same loop speed as the earlier rrl_time_constant = Cm / sense within about 5%.
+The model bench still reads 19.3 us at tt against the transistors' 27.0 us (28.6%), and 23.4
+against 41.0 us at ss_hot (42.9%), against the 15% row, so the transistors' tail has a part
+that the model does not carry yet (``espalto:spec:model_wake`` in ``signoff/pending``). Two
+changes would shorten the tail itself: reconnecting Cint later, once the output has settled,
+since the hold already carries the correction through the wake, or moving Gm3's gate in
+smaller steps.

@@ -256,3 +256,115 @@ five draws of 30 chop samples on the same circuit in ``runs/second_draws.md``.
      - chop bench ``output_cm_v``
      - within a corner up to 66 mV (0.738 to 0.804 V at ss_hot); 0.74 to 0.99 V over the
        corners, stated in the datasheet
+   * - R26
+     - The ripple loop's own triangle makes a 400 kHz ripple and moves the offset.
+     - serious
+     - A sample-and-hold between each integrator output and Gm3: Ct of 6 pF tracks in ph1
+       and shares with Ch of 1 pF in ph2 (``doc/design_notes.rst``, "Hold before Gm3").
+     - chop bench ``ripple_2f_off_uv``, ``ripple_2f_on_uv``, ``ripple_pp_*_uv`` and
+       ``loop_shift_uv`` on every sample, before and after (``runs/ripple_hold.md``)
+     - the loop no longer adds at 400 kHz (on within a few uV of off on every sample), the
+       loop shift falls from up to 14 uV to about 1 uV, and the offsets lie within -2.3 to
+       6.1 uV on CI's draw; the 400 kHz aim of 20 uV is missed by the chopper edges'
+       own step and stays pending as ``ripple_2f``
+   * - R27
+     - The ripple row fails a held-out sample.
+     - serious
+     - Next release: the 200 kHz floor (R32).
+     - ``ripple_floor`` in ``signoff/pending``
+     - open
+   * - R28
+     - Clock lines couple unequally to the fold nodes in the drawn stage.
+     - minor
+     - None in the input stage. The hold nodes are drawn with equal coupling when the ripple
+       loop is drawn.
+     - the drawn ripple loop's extraction, fourth release
+     - open until the ripple loop is drawn
+   * - R29
+     - CI time after the third release.
+     - serious
+     - Longest runs first, short sequencer states, windows cut to their figures.
+     - ``runs/cpu_time.md``
+     - CI on clean clones in about 20 minutes and 152 CPU minutes; the hold adds no CPU
+       time to the chop runs (98 to 107 s a sample against 88 to 128 s)
+   * - R30
+     - A held correction survives chopping off.
+     - serious
+     - int_rst ties Ct to the reset integrator output and Ch to Ct, and equalises both
+       sides.
+     - ``prod_raw_offset`` and ``prod_ripple_reduction`` rows of ``signoff/sequencer.toml``
+       (3 mV emulated pair offset)
+     - 3.02 mV raw offset and 79.5 dB at tt (``signoff sim signoff/sequencer.toml
+       seq_cosim --corner tt`` on commit 74e8375)
+   * - R31
+     - The hold switch's charge depends on the held voltage.
+     - serious
+     - Ch of 1 pF, Ct of 6 pF (six Ch, rather than three, for the overshoot at ss_cold).
+     - ripple-range offset row, chop overshoot figure
+     - overshoot 1.8 to 4.2% at ss_cold with 6 pF (10.6% with 3 pF), ``runs/ripple_hold.md``
+   * - R32
+     - The named levers cannot reach a 1.5 uV floor.
+     - serious
+     - Next release.
+     - ``ripple_floor`` in ``signoff/pending``
+     - open
+   * - R33
+     - Hold nodes through power-down and wake.
+     - serious
+     - Every hold path is in series with a cint_on switch; Ch's reset switch comes from Ct,
+       so in power-down it sees only the few mV between them.
+     - wake bench ``hold_droop_mv`` from 10 us after pd, and the wake rows at ff_hot
+     - 0.36 mV at tt and 0.63 mV at ff_hot over 1 ms; wake 31.5 us at tt and 14.8 us at
+       ff_hot. The model's wake no longer follows the transistors' (``espalto:spec:model_wake``
+       pending, ``doc/design_notes.rst``, "Wake tail through the hold's staircase")
+   * - R34
+     - Phase lines coupling into the ripple loop's buffer nodes.
+     - serious
+     - Fourth release: shielded nodes and a coupling row on the drawn ripple loop.
+     - the drawn ripple loop's extraction
+     - open
+   * - R35
+     - Feedback ratio mismatch times the output common mode.
+     - serious
+     - Measured first (``runs/feedback_ratio.md``).
+     - chop samples with and without the feedback resistors' mismatch
+     - see ``runs/feedback_ratio.md`` and ``doc/design_notes.rst``, "Offset from the
+       feedback ratio"
+   * - R36
+     - No row saw the core's assembly wiring.
+     - serious
+     - Fourth release: the core listed with its layout.
+     - whole-circuit rows on the core's extraction
+     - open
+   * - R37
+     - The clock generator routed with the sequencer cannot be listed or matched.
+     - serious
+     - Fourth release: the clock generator routed alone.
+     - clock-generator rows on its extraction
+     - open
+   * - R38
+     - CI time once every leaf is drawn, and on a 2-core machine.
+     - serious
+     - Total CPU time kept under 200 minutes.
+     - ``runs/cpu_time.md``
+     - 152 CPU minutes in the third release; open for the fourth
+   * - R39
+     - Block rows that the drawing cannot move.
+     - serious
+     - Fourth release.
+     - block configurations
+     - open
+   * - R40
+     - 46 dB from taps of eight Rf segments.
+     - serious
+     - With the gain mode: 16 segments of Rf a side with tap switches at the summing-node
+       end.
+     - the gain mode's rows
+     - open until the gain mode is built
+   * - R41
+     - Area budget.
+     - serious
+     - Fourth release: a core budget of 0.15 mm2, the ripple loop's devices and Rref under
+       Cint. Ct and Ch add about 7,000 um2 of MIM.
+     - the area figures of the drawn blocks and the core
+     - open

@@ -17,7 +17,7 @@ module espalto_model #(
     parameter real noise_density = 0.0,          // input noise density, V/rtHz (an estimate; 0 is noiseless)
 
     // ripple-reduction loop
-    parameter real rrl_time_constant = 20.0e-6,  // settling time constant of the integrator loop, s
+    parameter real rrl_sense = 0.2,              // correction per volt of demodulated output movement at the input, V/V
     parameter real integrator_gain = 20.0,       // integrator differential output per volt of correction, V/V (signed)
     parameter real integrator_cm = 0.9,          // integrator output common mode, V
     parameter real cint_droop = 0.0,             // relative droop rate of the isolated Cint, 1/s
@@ -89,11 +89,13 @@ module espalto_model #(
     real correction;                // offset held on Cint, referred to the input
     real held;                      // correction on the hold nodes at Gm3's gates
     real uncorrected, chopped, error_in, target;
+    real vdiff_before;              // output at the previous step, for the sensed movement
     real settle, relax, sigma;
     integer seed;
 
     initial begin
         vdiff = 0.0;
+        vdiff_before = 0.0;
         vcm = 0.0;
         correction = 0.0;
         held = 0.0;
@@ -113,16 +115,20 @@ module espalto_model #(
         #(time_step * 1.0e9);
         amplifier_on = !pd && ($realtime - released_at >= wake_delay * 1.0e9);
 
-        // ripple-loop correction, integrated on Cint and applied by Gm3 from the hold nodes
+        // ripple-loop correction, applied by Gm3 from the hold nodes
         uncorrected = offset_raw - held;
+
+        // integrate the output movement, sensed through Cs and demodulated by CH3, on Cint
+        // Any movement counts, so Cint also takes the output's settling after it is reconnected.
         if (int_rst) begin
             correction = 0.0;
             held = 0.0;
         end else if (cint_on && amplifier_on)
-            correction = correction + uncorrected * time_step / rrl_time_constant;
+            correction = correction + rrl_sense * (clk_chop ? -1.0 : 1.0) * (vdiff - vdiff_before) / gain;
         else
             correction = correction * (1.0 - cint_droop * time_step);
         if (!cint_on) held = held * (1.0 - hold_droop * time_step);
+        vdiff_before = vdiff;
 
         // chopped input offset: a square at fchop, or DC with the choppers held in phase 1
         chopped = (clk_chop ? -uncorrected : uncorrected);

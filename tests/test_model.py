@@ -17,7 +17,7 @@ PARAMETERS = {
     "output_cm": 0.9,
     "offset_raw": 3e-3,
     "offset_fed_back": 0.0,
-    "rrl_time_constant": 10e-6,
+    "rrl_sense": 0.2,
     "integrator_gain": -25.0,
     "integrator_cm": 0.9,
     "cint_droop": 0.0,
@@ -219,7 +219,8 @@ def run_model(folder, parameters, **timeline):
 
 
 def test_model_wake_matches_first_order(tmp_path):
-    parameters = dict(PARAMETERS, offset_raw=0.0)
+    # The ripple loop is off, since Cint otherwise takes a kick from the settling output.
+    parameters = dict(PARAMETERS, offset_raw=0.0, rrl_sense=0.0)
     table = run_model(tmp_path, parameters)
     found = model_bench.wake_time(table, model_bench.T_END)
 
