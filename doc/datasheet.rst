@@ -10,8 +10,10 @@ about 211 uA while it amplifies and 0.03 to 0.13 uA in power-down.
 The input stage is chopped at 200 kHz, so its offset and 1/f noise are moved to the chopper
 frequency. An AC-coupled ripple-reduction loop senses the chopper ripple at the output and
 cancels the input stage's offset where it arises, so you get a clean output without a
-post-filter. The loop holds its correction through power-down, which is why the IP settles
-within a few tens of microseconds after each wake.
+post-filter. A sample-and-hold passes the loop's correction to its transconductor once per
+chopper period, so the loop adds no ripple of its own. The loop holds its correction through
+power-down, on its integrators and on the hold, which is why the IP settles within a few tens of
+microseconds after each wake.
 
 Every figure in this datasheet comes from a simulation named beside it. "Extracted" means the
 input stage is the C-only extraction of its drawn layout while the other leaves are
@@ -29,7 +31,7 @@ Block diagram
                 CH1 -> LVT pair -> fold -> cascodes -> o1 -CH2-> m -> second stage -+-> outp, outn
                                    ^                                ^               |
                                    |                                +---- CMFB <----+
-                                  Gm3 <-- integrators (Cint) <-CH3-- current buffer <-- Cs
+                                  Gm3 <-- hold <-- integrators (Cint) <-CH3-- current buffer <-- Cs
    clk -> clock generator -> ph1, ph2, tick, int_rst, cint_on
    tick -> espalto_seq -> chop_en, rrl_en, atest_en          ibias -> bias mirrors
 
@@ -234,7 +236,8 @@ Modes
    * - power-down
      - pd high
      - bias off, outputs float at the bridge common mode through Rf, each integrator
-       capacitor is isolated and keeps its charge, the chopper clock and tick stop
+       capacitor and hold capacitor is isolated and keeps its charge, the chopper clock and
+       tick stop
    * - test mode
      - rising edge of tm_strobe
      - three counted states (below), then normal again

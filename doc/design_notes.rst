@@ -921,3 +921,26 @@ that the model does not carry yet (``espalto:spec:model_wake`` in ``signoff/pend
 changes would shorten the tail itself: reconnecting Cint later, once the output has settled,
 since the hold already carries the correction through the wake, or moving Gm3's gate in
 smaller steps.
+
+Offset from the feedback ratio
+------------------------------
+Each input arm is the bridge's 2.5 kOhm in series with Rin, so a side's feedback ratio is
+beta = (Rin + 2.5k) / (Rin + 2.5k + Rf), about 1/101. The output common mode sits dVcm from the
+bridge's VDD/2, and a relative difference d between the two sides' ratios puts
+
+    Vos = d x dVcm / 101
+
+at the input. In the kit's continuous models each res_high_po draws a body term of 0.0206 /
+sqrt(W L) and a head term of 0.063 / sqrt(W), so d has a sigma of about 1.14% with Rin of 0.35 x
+16.6 um, most of it from the heads. On CI's draw with the hold (``runs/feedback_ratio.md``), the
+same samples with the feedback resistors' mismatch removed moved the offset by 0.07 to 4.8 uV,
+1.7 to 2.6 uV sigma a corner, against a whole offset of 1.4 to 2.5 uV sigma. The formula
+predicts each sample's move within 0.6 uV. The term is therefore a main part of the offset
+that the hold leaves, though small against the 30 uV limit: at 3 sigma of d and the largest
+common-mode error seen so far (66 mV) it is about 22 uV.
+
+The offset budget of the hold's circuit at 3 sigma is then the feedback term (up to 22 uV at
+66 mV, 13 uV at ff_hot's measured 57 mV), and what is left with the feedback mismatch removed
+(-2.8 to 3.5 uV on CI's draw at tt, ff_hot and ss_cold), and the sum stays inside 30 uV. A wider Rin (res_high_po_1p41 cuts the head term four times) and a common mode held
+closer to VDD/2 would each shrink the term; neither is built yet, and ``feedback_ratio`` in
+``signoff/pending`` holds it.

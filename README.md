@@ -16,7 +16,9 @@ The amplifier is fully differential, in inverting resistive feedback. A chopped 
 with an nfet_01v8_lvt pair drives a Miller-compensated second stage. An AC-coupled ripple-reduction
 loop (RRL) senses the chopper ripple at the output through 1 pF capacitors, passes it through a
 cascoded current buffer and a demodulating chopper into two integrators, and cancels the input
-stage's offset current at the fold nodes with a correction transconductor (Gm3).
+stage's offset current at the fold nodes with a correction transconductor (Gm3). A sample-and-hold
+between each integrator and Gm3 (6 pF tracking in ph1, shared with 1 pF on Gm3's gate in ph2)
+keeps the integrators' own 200 kHz triangle away from Gm3, so the loop adds no ripple of its own.
 
 ```
  bridge --Rin--+---------------------- Rf ----------------------------+
@@ -25,8 +27,8 @@ stage's offset current at the fold nodes with a correction transconductor (Gm3).
               CH1 -> LVT pair -> fold -> cascodes -> o1 -CH2-> m -> second stage (Cm) -+-> outp, outn -> 10 pF
                                   ^                                ^                   |
                                   |                                +------ CMFB <------+
-                                 Gm3 <-- integrators (Cint) <-CH3-- current buffer <-- Cs
-                                          (isolated in power-down)
+                                 Gm3 <-- hold <-- integrators (Cint) <-CH3-- current buffer <-- Cs
+                                 (hold and Cint isolated in power-down)
   clk -> gate on pd and chop_en -> non-overlapping ph1, ph2 for CH1, CH2, CH3; tick
   tick, rst_n, tm_strobe -> espalto_seq -> chop_en, rrl_en, atest_en
   ibias 5 uA -> bias mirrors -> gated bias voltages for every block
