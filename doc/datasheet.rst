@@ -127,7 +127,7 @@ high resistance and capacitance; ff at 1.98 V and 85 C with low resistance and c
 and, where mismatch matters, over 8 mismatch samples at each corner.
 
 Unless a row says otherwise, each figure is from CI's run on a clean clone of commit
-999254d (``runs/signoff.md``), with the input stage extracted and the other leaves schematic.
+c82a551 (``runs/signoff.md``), with the input stage extracted and the other leaves schematic.
 
 .. list-table::
    :header-rows: 1
@@ -140,19 +140,24 @@ Unless a row says otherwise, each figure is from CI's run on a clean clone of co
      - Limit
    * - Closed-loop gain
      - bridge to output
-     - 39.99 dB
+     - 40.00 dB
      - 39.71 dB (ss_cold)
      - 39.5 to 40.5 dB
    * - Input offset, no trim
      - 8 mismatch samples a corner
-     - -5.2 to 10.4 uV
-     - 14.13 uV (ss_cold)
+     - -0.8 to 3.9 uV
+     - 6.11 uV (ss_cold)
      - +/-30 uV
    * - Ripple at 200 kHz, loop off over loop on
      - same sample, 8 samples a corner
-     - from 32.7 dB
-     - 32.7 dB (tt)
+     - from 32.1 dB
+     - 32.1 dB (tt)
      - at least 20 dB
+   * - Ripple at 400 kHz, loop on
+     - same samples
+     - 16.8 to 83.4 uV
+     - 89.8 uV (ff_hot)
+     - not specified
    * - Input noise at 10 Hz, bridge included (estimate)
      - referred to the bridge output
      - 28.2 nV/rtHz
@@ -161,22 +166,22 @@ Unless a row says otherwise, each figure is from CI's run on a clean clone of co
    * - Closed-loop -3 dB bandwidth
      -
      - 59.0 kHz
-     - 44.8 kHz (ss_hot)
+     - 44.6 kHz (ss_hot)
      - at least 20 kHz
    * - Wake-up to 0.1% of the final output
      - after 1 ms of power-down
-     - 21.7 us
-     - 30.8 us (ss_hot)
+     - 31.5 us
+     - 39.0 us (ss_hot)
      - 150 us
    * - Wake-up to 0.05% of the final output
      - after 1 ms of power-down
-     - 24.6 us
-     - 32.9 us (ss_hot)
+     - 37.6 us
+     - 42.4 us (ss_hot)
      - 150 us (stretch)
    * - Start-up from the supply ramp to 0.1%
      - 10 us ramp
-     - 49.0 us
-     - 59.0 us (ss_hot)
+     - 57.7 us
+     - 87.7 us (ss_hot)
      - 1000 us
    * - Active supply current
      - bridge and bias excluded
@@ -190,8 +195,8 @@ Unless a row says otherwise, each figure is from CI's run on a clean clone of co
      - 500 nA at ff_hot
    * - Phase margin, differential loop
      -
-     - 101.4 deg
-     - 101.4 deg (tt)
+     - 88.0 deg
+     - 87.9 deg (ss_cold)
      - at least 45 deg
    * - Phase margin, common-mode loop
      -
@@ -200,8 +205,8 @@ Unless a row says otherwise, each figure is from CI's run on a clean clone of co
      - at least 45 deg
    * - Phase margin, ripple-loop integrator
      - differential and common mode
-     - 83.2 deg
-     - 82.5 deg (ff_hot)
+     - 83.4 deg
+     - 80.7 deg (ff_hot)
      - at least 45 deg
    * - Output common mode
      - 8 mismatch samples a corner
@@ -210,8 +215,8 @@ Unless a row says otherwise, each figure is from CI's run on a clean clone of co
      - not specified
    * - Model against transistors, wake-up time
      - model and transistors at each corner
-     - 3.6%
-     - 3.6% (tt)
+     - 28.6%
+     - 42.9% (ss_hot), missed, see below
      - 15%
 
 The output common mode follows the CMFB reference and spreads over mismatch by up to 66 mV
@@ -219,6 +224,17 @@ within a corner, so the converter's input range must take 0.74 to 0.99 V.
 
 Noise is an estimate. ngspice has no periodic noise analysis, so the noise bench runs
 ``.noise`` with the choppers held and folds the spectrum at the odd harmonics of 200 kHz.
+
+The output keeps a small sawtooth at 400 kHz, a step of the same sign at every chopper edge that
+decays at the closed loop's bandwidth. It is there with the ripple loop off as well, and the loop
+adds nothing to it (``runs/ripple_hold.md``). If your converter samples in step with clk, take
+whole clk periods.
+
+The real-number model's wake is within 15% of the transistors' only at ss_cold (7.5%). At the
+other corners the transistors settle more slowly than the model (28.6% at tt, 42.9% at ss_hot,
+25.3% at ff_hot), because the hold moves the correction once a period after wake and the model
+does not yet carry all of that tail. The transistors' own wake figures above are the ones to
+design to.
 
 Modes
 -----
@@ -326,30 +342,30 @@ offset. Each corner passed:
    * - raw offset (mV)
      - 3.02
      - 2.98
-     - 3.11
-     - 2.93
+     - 3.12
+     - 2.94
    * - offset, loop on (uV)
-     - 0.59
-     - 0.21
-     - 0.46
-     - 0.65
+     - -0.28
+     - -0.74
+     - -0.64
+     - -0.28
    * - ripple, loop off (mV)
+     - 108.7
+     - 130.7
+     - 86.8
      - 108.8
-     - 130.9
-     - 86.9
-     - 108.9
    * - ripple reduction (dB)
-     - 71.0
-     - 88.0
-     - 55.8
-     - 76.7
+     - 79.5
+     - 87.5
+     - 75.1
+     - 77.4
    * - integrator correction (mV)
      - -64.6
      - -19.0
-     - -77.3
+     - -77.4
      - -82.6
 
-These figures are from CI's run on a clean clone of commit 0acfd76 (``runs/signoff.md``),
+These figures are from CI's run on a clean clone of commit c82a551 (``runs/signoff.md``),
 whose sequencer bench runs the production test on each corner's record. On the model in
 test mode (``model/espalto_model_test_tb.sv``, a test in ``tests/test_production_test.py``)
 the procedure reads back the model's own raw offset, residual offset and correction.
@@ -367,7 +383,7 @@ Typical curves
 
 .. image:: datasheet_offset.png
 
-The curves are from CI's run on a clean clone of commit 999254d, with the input stage
+The curves are from CI's run on a clean clone of commit c82a551, with the input stage
 extracted and the other leaves schematic: the response and noise from the bw and noise
 benches at the four corners, the wake from the wake bench, the ripple from tt sample 1 of the
 chop bench, and the offsets from every sample of the offset row. ``doc/plot_datasheet.py``
@@ -377,8 +393,9 @@ Schematics
 ----------
 
 Each leaf is an xschem schematic under ``xschem/``. ``doc/plot_schematics.sh`` exports them as
-the pictures below from the schematics of commit 999254d (open the files at full size to read
-the sizing comments of the ripple loop).
+the pictures below, from the schematics of commit 999254d and, for the ripple loop with its
+hold, of commit 74e8375 (open the files at full size to read the sizing comments of the ripple
+loop).
 
 .. image:: schematic_espalto_bias.png
 

@@ -944,3 +944,12 @@ The offset budget of the hold's circuit at 3 sigma is then the feedback term (up
 (-2.8 to 3.5 uV on CI's draw at tt, ff_hot and ss_cold), and the sum stays inside 30 uV. A wider Rin (res_high_po_1p41 cuts the head term four times) and a common mode held
 closer to VDD/2 would each shrink the term; neither is built yet, and ``feedback_ratio`` in
 ``signoff/pending`` holds it.
+
+Other figures that moved with the hold
+--------------------------------------
+In CI's run on commit c82a551 three figures moved that the hold was not meant to touch. The
+differential loop's phase margin reads 88 deg at every corner instead of 101 to 103, the
+start-up from the supply ramp at ss_hot takes 87.7 us instead of 59.0, and the ripple-range
+bench's offset at 10 mV of pair offset rose from 1.54 to 5.44 uV at ss_hot. The last is the
+share switch's charge on Ch, larger than the 3 uV estimate. The first two were not traced yet.
+Every one of them stays well inside its row.

@@ -285,8 +285,9 @@ five draws of 30 chop samples on the same circuit in ``runs/second_draws.md``.
      - serious
      - Longest runs first, short sequencer states, windows cut to their figures.
      - ``runs/cpu_time.md``
-     - CI on clean clones in about 20 minutes and 152 CPU minutes; the hold adds no CPU
-       time to the chop runs (98 to 107 s a sample against 88 to 128 s)
+     - CI on clean clones in about 20 minutes and 152 CPU minutes in the third release; with
+       the hold see ``runs/cpu_time.md``. The hold adds no CPU time to the chop runs (98 to
+       107 s a sample against 88 to 128 s)
    * - R30
      - A held correction survives chopping off.
      - serious
@@ -301,7 +302,9 @@ five draws of 30 chop samples on the same circuit in ``runs/second_draws.md``.
      - serious
      - Ch of 1 pF, Ct of 6 pF (six Ch, rather than three, for the overshoot at ss_cold).
      - ripple-range offset row, chop overshoot figure
-     - overshoot 1.8 to 4.2% at ss_cold with 6 pF (10.6% with 3 pF), ``runs/ripple_hold.md``
+     - overshoot 1.8 to 4.2% at ss_cold with 6 pF (10.6% with 3 pF), ``runs/ripple_hold.md``;
+       the ripple-range offset at 10 mV of pair offset rose from 1.54 to 5.44 uV (ss_hot), more
+       than the 3 uV estimate, in CI's run on c82a551
    * - R32
      - The named levers cannot reach a 1.5 uV floor.
      - serious

@@ -36,7 +36,7 @@ keeps the integrators' own 200 kHz triangle away from Gm3, so the loop adds no r
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 999254d, which signs off the five
+Every figure below is from `.ci/run` on a clean clone of commit c82a551, which signs off the five
 configurations in `signoff/` side by side, recorded in [runs/signoff.md](runs/signoff.md) with
 every corner and sample. In the whole circuit (`signoff/espalto.toml`) and the ripple-loop range
 bench (`signoff/ripple_range.toml`) the input stage is the C-only extraction of its drawn layout,
@@ -46,34 +46,33 @@ the Source column says so. signoff's own table calls such a run "on the schemati
 cells are schematics. The worst value over the corners and samples that the row names is shown.
 The model row compares the real-number model with that circuit, and the logic rows are from
 Icarus and the OpenROAD flow. The rows of the four project configurations (sequencer on the
-transistors, ripple-loop range, input stage alone, clock generator) follow the locked rows. The offset and ripple rows are judged on CI's fixed draw of 8
-samples a corner. Second draws of 30 samples on the same circuit,
-[runs/second_draws.md](runs/second_draws.md), at ss_cold (two draws), ss_hot, ff_hot and tt, met
-both rows on all 150 samples (worst offset -22.64 uV, least ripple reduction 24.38 dB). The 30 dB
-stretch of the ripple row is met on CI's draw but missed by one ss_cold sample of the second
-draws, so it is not counted as met. The rows that the third release did not touch read as on commit
-6c5543e of the second release. CI on a clean clone of commit 0acfd76 gave the same tables line
-for line, with the two production-test rows added.
+transistors, ripple-loop range, input stage alone, clock generator) follow the locked rows. The
+offset and ripple rows are judged on CI's fixed draw of 8 samples a corner. Two draws of 30
+samples on the same circuit, [runs/hold_draws.md](runs/hold_draws.md), at ss_cold and tt, met
+both rows and the ripple row's 30 dB stretch on all 60 samples (offsets -8.95 to 9.33 uV, least
+ripple reduction 38.85 dB). The model row is missed at three corners and stands in
+`signoff/pending`, so `signoff/espalto.toml` ends in SIGNOFF OPEN; the other four configurations
+end in SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 dB | 39.992 dB | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 dB | 39.707 dB | ss_cold | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Input offset without trim, every mismatch sample | at least -30, at most 30 uV | 14.13 uV | ss_cold sample 1 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 dB | 32.739 dB | tt sample 8 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Output ripple reduction, stretch goal | at least 30 dB | 32.739 dB (CI); 24.38 dB (second draws) | tt sample 8; ss_cold sample 25 of seed 12 | met on CI's draw, missed on a second draw | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml; runs/second_draws.md |
+| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 dB | 39.999 dB | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 dB | 39.71 dB | ss_cold | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Input offset without trim, every mismatch sample | at least -30, at most 30 uV | 6.1118 uV (CI); 9.33 uV (draws of 30) | ss_cold sample 8; tt sample 29 of seed 22 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 dB | 32.068 dB (CI); 38.85 dB (draws of 30) | tt sample 8; tt sample 1 of seed 22 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Output ripple reduction, stretch goal | at least 30 dB | 32.068 dB (CI); 38.85 dB (draws of 30) | tt sample 8; tt sample 1 of seed 22 | met (stretch) | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml; runs/hold_draws.md |
 | Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 nV/rtHz | 33.012 nV/rtHz | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Closed-loop -3 dB bandwidth | at least 20 kHz | 44.826 kHz | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 us | 30.77 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 us | 32.923 us | ss_hot | met (stretch) | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Closed-loop -3 dB bandwidth | at least 20 kHz | 44.648 kHz | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 us | 38.998 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 us | 42.393 us | ss_hot | met (stretch) | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Active supply current | at most 240 uA | 211.48 uA | tt | met | extracted input stage, other leaves schematic, sequencer of kit cells | runs/signoff.md, signoff/espalto.toml |
-| Power-down supply current | at most 500 nA | 127.42 nA | ff_hot | met | extracted input stage, other leaves schematic, sequencer of kit cells | runs/signoff.md, signoff/espalto.toml |
-| Phase margin of the differential feedback loop | at least 45 deg | 101.42 deg | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Phase margin of the common-mode feedback loop | at least 45 deg | 62.338 deg | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 deg | 82.507 deg | ff_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Start-up from the supply ramp to 0.1% of the final output | at most 1000 us | 58.998 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Output ripple at 200 kHz, loop off over loop on, with 10 mV of input-pair offset in either sign | at least 20 dB | 70.12 dB | ss_hot offset_mv=10 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/ripple_range.toml |
-| Input offset left by the ripple loop, with 10 mV of input-pair offset in either sign | at least -30, at most 30 uV | 1.5414 uV | ss_hot offset_mv=-10 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/ripple_range.toml |
+| Power-down supply current | at most 500 nA | 127.44 nA | ff_hot | met | extracted input stage, other leaves schematic, sequencer of kit cells | runs/signoff.md, signoff/espalto.toml |
+| Phase margin of the differential feedback loop | at least 45 deg | 87.926 deg | ss_cold | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Phase margin of the common-mode feedback loop | at least 45 deg | 62.344 deg | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 deg | 80.728 deg | ff_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Start-up from the supply ramp to 0.1% of the final output | at most 1000 us | 87.728 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Output ripple at 200 kHz, loop off over loop on, with 10 mV of input-pair offset in either sign | at least 20 dB | 74.959 dB | ss_hot offset_mv=10 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/ripple_range.toml |
+| Input offset left by the ripple loop, with 10 mV of input-pair offset in either sign | at least -30, at most 30 uV | 5.4422 uV | ss_hot offset_mv=-10 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/ripple_range.toml |
 | Systematic input offset of the drawn stage, choppers held in ph1, against the specification's input offset limit | at least -30, at most 30 uV | -0.01494 uV | tt | met | drawn stage, extracted | runs/signoff.md, signoff/input_stage.toml |
 | Chopper phase pulses shorter than 2 us, over stops, starts and power-down | at most 0 | 0 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
 | Non-overlap of ph1 and ph2 at half swing, both gaps, every edge | at least 1 ns | 1.5 ns | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
@@ -86,7 +85,7 @@ for line, with the two production-test rows added.
 | Earliest rise of cint_on after wake, in ticks | at least 2 | 2 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
 | Wrong static levels of int_rst, cint_on and pd_b in each mode | at most 0 | 0 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
 | Clock generator current in power-down, clk running | at most 100 nA | 46.004 nA | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
-| Model against transistors, wake-up time | at most 15 % | 3.6054 % | tt | met | model against extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Model against transistors, wake-up time | at most 15 % | 42.851 % | ss_hot | missed (pending) | model against extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Sequencer bench failures | at most 0 | 0 | tt (Icarus) | met | RTL and model | runs/signoff.md, signoff/espalto.toml |
 | Sequencer outputs unknown after reset | at most 0 | 0 | tt (Icarus) | met | RTL | runs/signoff.md, signoff/espalto.toml |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 2497.1 ns | slow and fast Liberty | met | routed sequencer | runs/signoff.md, signoff/espalto.toml |
@@ -94,11 +93,12 @@ for line, with the two production-test rows added.
 | Routing violations after detailed routing | at most 0 | 0 | | met | routed sequencer | runs/signoff.md, signoff/espalto.toml |
 | Test-mode states missing, out of order, with wrong enables or a wrong tick count | at most 0 | 0 | every corner | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
 | Ticks by which the longest test-mode state outlasts its count | at most 0 | 0 | every corner | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
-| atest against the integrator output, 10 pF and 10 MOhm tester load | at most 1 mV | 0.785 mV | ss_cold | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
-| atest in normal, released | at most 10 mV | 0.286 mV | ff_hot | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
+| atest against the integrator output, 10 pF and 10 MOhm tester load | at most 1 mV | 0.748 mV | ss_cold | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
+| atest in normal, released | at most 10 mV | 0.288 mV | ff_hot | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
 | Fall of atest after a sequence against the tester load's own decay | 90 to 110 % | 99.757 % | ss_cold | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
-| Limits missed by the production test on the sequencer bench's record | at most 0 | 0 | every corner | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md (0acfd76), signoff/sequencer.toml |
-| Raw offset read by the production test, 3 mV emulated | 2.7 to 3.3 mV | 3.1107 mV | ss_hot | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md (0acfd76), signoff/sequencer.toml |
+| Limits missed by the production test on the sequencer bench's record | at most 0 | 0 | every corner | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
+| Raw offset read by the production test, 3 mV emulated | 2.7 to 3.3 mV | 3.1157 mV | ss_hot | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
+| Ripple reduction read by the production test from the ripple-loop-off state, 3 mV emulated | at least 20 dB | 75.065 dB | ss_hot | met | RTL in d_cosim, extracted input stage, other leaves schematic | runs/signoff.md, signoff/sequencer.toml |
 
 Noise is an estimate: a `.noise` run with the choppers held, folded at the odd harmonics of
 200 kHz (ngspice has no periodic noise analysis, and its devices are silent in a transient).
@@ -194,9 +194,20 @@ the crossing corners are as in the second release (`signoff/clockgen.toml`,
 `signoff/ripple_range.toml`, `signoff/input_stage.toml`, `runs/crossings.md`), and the new
 benches met their rows at the crossing corners too (`runs/crossings_third_release.md`).
 
+Since the third release, a sample-and-hold stands between each ripple-loop integrator and Gm3,
+so the integrators' own 200 kHz triangle no longer reaches the output. On CI's draw the loop no
+longer adds to the output's 400 kHz component, the move of the output mean when the loop turns on
+fell from up to 14 uV to about 1 uV at most corners, and the offsets' span from -9.0 to 14.1 uV
+to -2.3 to 6.1 uV (`runs/ripple_hold.md`). The chop bench now prints the 400 kHz component and
+the peak-to-peak with the loop off and on, the wake bench the hold nodes' droop, and the sequencer
+bench on the transistors holds the loop-off ripple as a row. The offset from the two sides'
+feedback-ratio mismatch was measured (`runs/feedback_ratio.md`).
+
 Still open, as listed in `signoff/pending`: the ripple loop's floor (3 uV wanted, 3.6 to 126 uV
-on the extracted stage, though the ripple row itself is met on every sample, and one sample of
-the second draws misses its 30 dB stretch), the sequencer's power-down and reset cases on the
-transistors (run on the model only), and the wake
-counter, which reconnects Cint on the first tick instead of the second at tt and ff_hot in
-whole-core runs.
+on the extracted stage, though the ripple row itself is met on every sample), the sequencer's
+power-down and reset cases on the transistors (run on the model only), the wake counter, which
+reconnects Cint on the first tick instead of the second at tt and ff_hot in whole-core runs,
+the model's wake, which no longer follows the transistors' within 15% at tt, ss_hot and ff_hot
+since the hold, the 400 kHz aim of 20 uV (9 to 90 uV, from the chopper edges' own step, which is
+there with the loop off too), and a wider Rin or a tighter output common mode against the
+feedback-ratio term.

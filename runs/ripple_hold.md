@@ -243,3 +243,114 @@ of the 3 pF run.
 - loop_shift_uv: -5.515 to 9.705
 - rrl_overshoot_pct: 1.792 to 4.174
 
+
+## After: the hold of commit c82a551 in CI
+
+CI's run on a clean clone of commit c82a551 (`runs/signoff.md`), the same fixed draw, with Ct of
+6 pF and Ch's reset switch from Ct. The chop figures are read from each sample's `post.log` in
+the run's `build/signoff/espalto/spec/chop` folder.
+
+| Corner | Offset (uV) | 400 kHz off (uV) | 400 kHz on (uV) | Peak-to-peak on (uV) | Loop shift (uV) | Overshoot (%) |
+|---|---|---|---|---|---|---|
+| tt | -0.82 to 3.85 | 12.1 to 74.7 | 16.8 to 83.4 | 147 to 563 | -1.02 to 0.84 | under 0.001 |
+| ss_cold | -1.58 to 6.11 | 19.0 to 147 | 12.2 to 64.5 | 124 to 445 | -5.46 to 9.70 | 1.79 to 4.18 |
+| ss_hot | -2.29 to 3.84 | 14.0 to 66.1 | 12.3 to 71.6 | 154 to 576 | -1.17 to 1.07 | under 0.04 |
+| ff_hot | -1.55 to 3.57 | 6.3 to 81.3 | 9.1 to 89.8 | 98 to 616 | -1.21 to 1.08 | 0.10 to 0.37 |
+
+Against the same samples before the hold, the 400 kHz component with the loop on fell from
+33 to 409 uV to 9 to 90 uV, and now lies within a few microvolts of the loop-off figure on every
+sample; the offsets' span fell from -9.0 to 14.1 uV to -2.3 to 6.1 uV. The 20 uV aim is still
+missed, by the chopper edges' own step (`ripple_2f` in `signoff/pending`).
+
+#### tt, 8 samples
+
+| Sample | offset_uv | ripple_reduction_db | ripple_on_mv | ripple_2f_off_uv | ripple_2f_on_uv | ripple_pp_off_uv | ripple_pp_on_uv | loop_shift_uv | rrl_overshoot_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_sample_1 | -0.8205 | 57.67 | 0.01417 | 23.86 | 24.74 | 2.642e+04 | 194.9 | -0.0678 | 1.023e-05 |
+| tt_sample_2 | 1.559 | 63.28 | 0.02128 | 12.12 | 16.77 | 7.526e+04 | 146.7 | 0.2188 | 4.662e-05 |
+| tt_sample_3 | 0.4725 | 77.5 | 0.009237 | 37.86 | 37.27 | 1.683e+05 | 243.6 | -1.021 | 7.017e-05 |
+| tt_sample_4 | 0.2288 | 68.97 | 0.017 | 74.71 | 83.43 | 1.162e+05 | 562.7 | -0.2068 | 0.0001377 |
+| tt_sample_5 | 0.3848 | 77.83 | 0.009081 | 38.47 | 31.69 | 1.72e+05 | 226.5 | 0.7374 | 0.0004015 |
+| tt_sample_6 | 0.7506 | 74.17 | 0.01012 | 51.43 | 46.15 | 1.253e+05 | 315.4 | 0.8431 | 0.0009831 |
+| tt_sample_7 | 3.853 | 77.65 | 0.008361 | 30.96 | 20.33 | 1.549e+05 | 159 | 0.5502 | 0.000453 |
+| tt_sample_8 | 1.812 | 32.07 | 0.02651 | 19.14 | 19.39 | 2680 | 203.3 | 0.2526 | 4.644e-05 |
+
+- offset_uv: -0.8205 to 3.853
+- ripple_reduction_db: 32.07 to 77.83
+- ripple_on_mv: 0.008361 to 0.02651
+- ripple_2f_off_uv: 12.12 to 74.71
+- ripple_2f_on_uv: 16.77 to 83.43
+- ripple_pp_off_uv: 2680 to 1.72e+05
+- ripple_pp_on_uv: 146.7 to 562.7
+- loop_shift_uv: -1.021 to 0.8431
+- rrl_overshoot_pct: 1.023e-05 to 0.0009831
+
+#### ss_cold, 8 samples
+
+| Sample | offset_uv | ripple_reduction_db | ripple_on_mv | ripple_2f_off_uv | ripple_2f_on_uv | ripple_pp_off_uv | ripple_pp_on_uv | loop_shift_uv | rrl_overshoot_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_sample_1 | -0.1951 | 67.46 | 0.005346 | 19 | 18.71 | 3.034e+04 | 164.2 | 0.05643 | 4.175 |
+| ss_cold_sample_2 | 0.5307 | 69.77 | 0.01162 | 23.24 | 30.32 | 8.53e+04 | 229.9 | -0.4483 | 3.351 |
+| ss_cold_sample_3 | -1.579 | 86.07 | 0.004039 | 68.19 | 47.39 | 1.944e+05 | 316.9 | 0.338 | 2.128 |
+| ss_cold_sample_4 | 0.9413 | 75.73 | 0.009086 | 48.53 | 64.49 | 1.336e+05 | 445.2 | 1.793 | 1.999 |
+| ss_cold_sample_5 | 0.6615 | 82.58 | 0.006224 | 140.5 | 29.9 | 2.005e+05 | 220 | -5.459 | 2.272 |
+| ss_cold_sample_6 | 2.835 | 70.72 | 0.01807 | 37.7 | 40.66 | 1.479e+05 | 352.8 | 1.703 | 2.401 |
+| ss_cold_sample_7 | 4.187 | 76.08 | 0.01172 | 146.6 | 12.18 | 1.783e+05 | 123.9 | 9.701 | 1.792 |
+| ss_cold_sample_8 | 6.112 | 34.45 | 0.01259 | 41.2 | 39.74 | 1788 | 270.7 | 0.482 | 1.808 |
+
+- offset_uv: -1.579 to 6.112
+- ripple_reduction_db: 34.45 to 86.07
+- ripple_on_mv: 0.004039 to 0.01807
+- ripple_2f_off_uv: 19 to 146.6
+- ripple_2f_on_uv: 12.18 to 64.49
+- ripple_pp_off_uv: 1788 to 2.005e+05
+- ripple_pp_on_uv: 123.9 to 445.2
+- loop_shift_uv: -5.459 to 9.701
+- rrl_overshoot_pct: 1.792 to 4.175
+
+#### ss_hot, 8 samples
+
+| Sample | offset_uv | ripple_reduction_db | ripple_on_mv | ripple_2f_off_uv | ripple_2f_on_uv | ripple_pp_off_uv | ripple_pp_on_uv | loop_shift_uv | rrl_overshoot_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_sample_1 | -2.29 | 60.4 | 0.008202 | 16.98 | 18.31 | 2.118e+04 | 154.1 | -0.03988 | 0.02119 |
+| ss_hot_sample_2 | 2.81 | 66.18 | 0.01222 | 21.46 | 22.03 | 6.112e+04 | 164.8 | 0.4829 | 0.01162 |
+| ss_hot_sample_3 | 2.267 | 66.06 | 0.0271 | 36.08 | 37.4 | 1.339e+05 | 362.2 | -1.173 | 0.01812 |
+| ss_hot_sample_4 | -1.603 | 60.96 | 0.03381 | 66.07 | 71.64 | 9.297e+04 | 576 | -0.2909 | 0.02132 |
+| ss_hot_sample_5 | -0.2389 | 69.65 | 0.01872 | 22.88 | 22.94 | 1.398e+05 | 250.4 | 0.9996 | 0.01492 |
+| ss_hot_sample_6 | -2.183 | 63.6 | 0.02706 | 33.99 | 35.85 | 1.007e+05 | 326.4 | 1.072 | 0.01078 |
+| ss_hot_sample_7 | 3.841 | 64.59 | 0.03013 | 14.01 | 12.25 | 1.256e+05 | 211.7 | 1.01 | 0.0155 |
+| ss_hot_sample_8 | -2.148 | 38.44 | 0.0138 | 15.56 | 15.97 | 2910 | 160.2 | 0.2394 | 0.03621 |
+
+- offset_uv: -2.29 to 3.841
+- ripple_reduction_db: 38.44 to 69.65
+- ripple_on_mv: 0.008202 to 0.03381
+- ripple_2f_off_uv: 14.01 to 66.07
+- ripple_2f_on_uv: 12.25 to 71.64
+- ripple_pp_off_uv: 2910 to 1.398e+05
+- ripple_pp_on_uv: 154.1 to 576
+- loop_shift_uv: -1.173 to 1.072
+- rrl_overshoot_pct: 0.01078 to 0.03621
+
+#### ff_hot, 8 samples
+
+| Sample | offset_uv | ripple_reduction_db | ripple_on_mv | ripple_2f_off_uv | ripple_2f_on_uv | ripple_pp_off_uv | ripple_pp_on_uv | loop_shift_uv | rrl_overshoot_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_sample_1 | -1.547 | 56.37 | 0.01667 | 25.57 | 26.63 | 2.664e+04 | 204.1 | -0.06207 | 0.367 |
+| ff_hot_sample_2 | 2.438 | 63.04 | 0.02219 | 6.291 | 9.126 | 7.599e+04 | 98.14 | 0.2465 | 0.317 |
+| ff_hot_sample_3 | 1.821 | 79.65 | 0.007365 | 33.53 | 31.86 | 1.712e+05 | 199.9 | -1.206 | 0.1702 |
+| ff_hot_sample_4 | -0.8998 | 64.82 | 0.02793 | 81.31 | 89.78 | 1.18e+05 | 616.4 | -0.3129 | 0.103 |
+| ff_hot_sample_5 | 0.1146 | 73.23 | 0.0159 | 34.11 | 30.31 | 1.765e+05 | 225.4 | 0.9228 | 0.1881 |
+| ff_hot_sample_6 | -0.712 | 71.54 | 0.01396 | 46.43 | 46.22 | 1.271e+05 | 325.9 | 1.078 | 0.2519 |
+| ff_hot_sample_7 | 3.57 | 75.07 | 0.01165 | 30.91 | 23.54 | 1.598e+05 | 180.1 | 0.7034 | 0.1693 |
+| ff_hot_sample_8 | -1.08 | 33.99 | 0.02917 | 9.996 | 10.61 | 3597 | 155.3 | 0.2636 | 0.1476 |
+
+- offset_uv: -1.547 to 3.57
+- ripple_reduction_db: 33.99 to 79.65
+- ripple_on_mv: 0.007365 to 0.02917
+- ripple_2f_off_uv: 6.291 to 81.31
+- ripple_2f_on_uv: 9.126 to 89.78
+- ripple_pp_off_uv: 3597 to 1.765e+05
+- ripple_pp_on_uv: 98.14 to 616.4
+- loop_shift_uv: -1.206 to 1.078
+- rrl_overshoot_pct: 0.103 to 0.367
+
