@@ -1,5 +1,37 @@
 # CPU time of the benches
 
+## Hold before Gm3
+
+`.ci/run` on a clean clone of commit 3524a3d (`runs/signoff.md`) took 25 minutes 43 seconds of
+wall time and 11,702 s of user time (195 CPU minutes) on the 8-core build machine with nothing
+else running, within the 30 minutes and just within the 200 CPU minutes that CI must stay
+under; on 2 cores the same work would take about 98 minutes at full use. That is 2,560 s more
+than the third release's 9,139 s. The hold adds no CPU time to a chop run on its own (98 to
+107 s a sample against 88 to 128 s in runs made side by side), but every bench ran longer in
+this CI run (the 32 chop runs' mean rose from 180 to 237 s of wall time, the sequencer bench's
+from about 200 to 825 s), and where that time goes was not traced; the margin of 5 CPU minutes
+must be recovered before the next release adds benches. The table is from
+`python3 runs/run_times.py /tmp/ci13/build/signoff`.
+
+| Configuration | Bench | Runs | Mean wall time | Longest | First start | Last end |
+|---|---|---|---|---|---|---|
+| input_stage | offset | 3 | 1 s | 1 s | 0 s | 1 s |
+| clockgen | clockgen | 4 | 386 s | 396 s | 6 s | 402 s |
+| espalto | gain | 4 | 352 s | 373 s | 7 s | 381 s |
+| espalto | chop | 32 | 237 s | 640 s | 7 s | 1185 s |
+| ripple_range | ripple_range | 8 | 641 s | 681 s | 8 s | 689 s |
+| sequencer | seq_cosim | 4 | 825 s | 870 s | 9 s | 879 s |
+| espalto | noise | 4 | 5 s | 7 s | 1092 s | 1105 s |
+| espalto | bw | 4 | 2 s | 3 s | 1101 s | 1105 s |
+| espalto | wake | 4 | 390 s | 404 s | 1105 s | 1509 s |
+| espalto | supply | 2 | 192 s | 204 s | 1153 s | 1357 s |
+| espalto | stab | 4 | 4 s | 6 s | 1172 s | 1187 s |
+| espalto | model | 4 | 161 s | 171 s | 1185 s | 1505 s |
+| espalto | seq | 1 | 2 s | 2 s | 1357 s | 1359 s |
+| espalto | seq_reset | 1 | 0 s | 0 s | 1358 s | 1358 s |
+| espalto | flow | 1 | 64 s | 64 s | 1359 s | 1423 s |
+
+
 ## Third release
 
 `.ci/run` on a clean clone of commit 999254d (`runs/signoff.md`) took 20 minutes 2 seconds of

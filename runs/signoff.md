@@ -26,6 +26,11 @@ the start-up at ss_hot took 87.7 us instead of 59.0, and the differential loop's
 reads 88 deg at every corner instead of 101 to 103. The tables are copied unchanged from each
 run's `build/signoff/NAME/spec/table.md`.
 
+`.ci/run` ran again, alone on the machine, on a clean clone of commit 3524a3d, which adds the
+`feedback_ratio` row to `signoff/pending`, records and documents: exit 0 after 25 minutes 43
+seconds of wall time and 11,702 s of user time, the same five last lines, and every table
+identical to c82a551's, compared file by file (`runs/cpu_time.md`).
+
 ### signoff/espalto.toml
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
