@@ -47,9 +47,9 @@ def chop_figures(args):
     offset = measure.input_offset(time, vout, args.fchop, args.periods, args.gain)
     off, on, reduction = measure.ripple_reduction(time, vout, args.fchop, args.periods, args.t_on)
 
-    # the whole output ripple, loop off and on: its component at twice the chopper
-    # frequency (the ripple loop's own triangle through Gm3 and CH2) and its peak-to-peak,
-    # and the move of the output mean when the loop turns on, referred to the input
+    # whole output ripple, loop off and on
+    # The component at twice the chopper frequency, the peak-to-peak and the move of the
+    # output mean when the loop turns on, referred to the input.
     _, second_off, pp_off = measure.ripple_components(time, vout, args.fchop, args.periods, args.t_on)
     _, second_on, pp_on = measure.ripple_components(time, vout, args.fchop, args.periods, time[-1])
     shift = (measure.period_mean(time, vout, args.fchop, args.periods, time[-1])
