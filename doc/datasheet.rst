@@ -230,6 +230,14 @@ decays at the closed loop's bandwidth. It is there with the ripple loop off as w
 adds nothing to it (``runs/ripple_hold.md``). If your converter samples in step with clk, take
 whole clk periods.
 
+With the ripple loop on, the output keeps a 200 kHz ripple of its own that does not depend on
+the offset: 0.6 to 23 uV peak at ss_cold and 2.7 to 35 uV at tt at the output on two draws of 30
+(``runs/floor_draws.md``, commit 3796d12), 0.006 to 0.35 uV referred to the input. The ripple
+reduction is therefore smallest for a part whose offset is near zero, whose loop-off ripple is
+itself small; the least on those draws is 31.9 dB. It comes from unequal charge that the chopper
+edges put on the two summing nodes, and like the 400 kHz sawtooth it averages out over whole clk
+periods.
+
 The real-number model's wake is within 15% of the transistors' only at ss_cold (7.5%). At the
 other corners the transistors settle more slowly than the model (28.6% at tt, 42.9% at ss_hot,
 25.3% at ff_hot), because the hold moves the correction once a period after wake and the model

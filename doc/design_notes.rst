@@ -536,6 +536,11 @@ and sn, the amplifier's own input. A series resistor from sp to a filtered refer
 cannot be used, because its current noise goes straight into sp (0.9 MOhm added 2.95
 nV/rtHz a side at ss_hot).
 
+That path was found on attempt 5's circuit, whose integrator amplifiers were referred to sp and
+sn. From attempt 6 on they are referred to vref, and after the hold the quadrature part no
+longer comes through the ripple loop at all; its path then is in "The 200 kHz floor after the
+hold".
+
 Changes
 ~~~~~~~
 
@@ -886,10 +891,15 @@ the offsets lie within -2.3 to 6.1 uV (``runs/ripple_hold.md``).
 -------------------------
 What is left at 400 kHz is there with the loop off as well, 6 to 150 uV on CI's draw. The
 output steps by the same amount and sign at every chopper edge and decays at the closed loop's
-bandwidth between edges, a sawtooth at 2f. A step of the same sign at both edges is charge put
-in after CH2 (the fold nodes or the second stage), by switch mismatch or unequal clock
-coupling, since charge put in before CH1 would change sign with the phase. It does not depend
-on the offset, so the ripple loop cannot remove it. The aim of 20 uV on every sample is
+bandwidth between edges, a sawtooth at 2f. It does not depend on the offset, so the ripple
+loop cannot remove it. This note first put its source after CH2 (the fold nodes or the second
+stage), reasoning that charge put in before CH1 would change sign with the phase. That was
+wrong: the summing nodes sp and sn lie outside the chopped path, so charge put on them goes to
+the output through Rf unchopped, and a charge of the same sign at both edges is a sawtooth at
+2f. The experiments of "The 200 kHz floor after the hold" found the source in the drawn input
+stage's unequal capacitance, most of it on sp and sn: with every capacitor of the extraction set
+equal to its mirror the 400 kHz component fell from 20.0 uV to zero without mismatch and from
+19.4 to 1.4 uV on tt sample 8. The aim of 20 uV on every sample is
 missed, and ``ripple_2f`` stays in ``signoff/pending`` with the figures of CI's run. The model
 carries it as an output step at each chopper edge, read from the 2f component of the model
 bench's own settled transistor run.
@@ -910,7 +920,7 @@ same kick moved the correction smoothly and left the output mean alone.
 The model now holds the correction on the hold nodes, shares it once a period as phase 2
 starts, and lets Cint integrate the demodulated output movement,
 
-    d(correction) = rrl_sense x s(t) x d(vout) / gain,   rrl_sense = sense x |gain| / gm1
+    d(correction) = rrl_sense x s(t) x d(vout) / gain,   rrl_sense = sense x abs(gain) / gm1
 
 where s(t) is +1 in phase 1 and -1 in phase 2 and sense is the block run's Gm3 current per
 output slope, so the loop and the reconnection kick follow from one equation. Over a period
@@ -953,3 +963,65 @@ start-up from the supply ramp at ss_hot takes 87.7 us instead of 59.0, and the r
 bench's offset at 10 mV of pair offset rose from 1.54 to 5.44 uV at ss_hot. The last is the
 share switch's charge on Ch, larger than the 3 uV estimate. The first two were not traced yet.
 Every one of them stays well inside its row.
+
+The 200 kHz floor after the hold
+--------------------------------
+With the hold the loop-on ripple at 200 kHz is 7.5 to 26.5 uV at tt and 4.0 to 17.8 uV at
+ss_cold on CI's draw (chop runs on commit 3796d12), whatever each sample's offset, and the
+aim is 1.5 uV, so that a sample with 0.1 mV of loop-off ripple still keeps 20 dB. The
+experiments and attempts are in ``runs/ripple_attempts.md`` ("The floor after the hold: its
+parts" and after); each ran on copies of the chop decks, which keep each sample's mismatch.
+
+Quadrature path. The quadrature part does not come through the ripple loop. On tt sample 8
+(25.6 uV in quadrature), feeding the loop its bias lines, the outputs, sp and sn, or its
+phases through ideal buffers left it within 0.6 uV, and with Gm3's gates frozen on ideal
+1 nF, so that the loop is only DC currents at the fold nodes, it stayed at -25.7 uV. It is the
+main amplifier's own ripple, across the only direction in which a DC current at the fold
+nodes can move the output. Its systematic part is the drawn input stage's unequal
+capacitance: without mismatch the circuit keeps 11.3 uV (80 us decks) with the loop on; with
+the schematic stage, or the extraction without its capacitors, or every capacitor of the
+extraction set equal to its mirror (p and n nets swapped), none; with only the capacitors on
+sp and sn made equal, 1.2 uV. The same unequal capacitance sets the 400 kHz component: with
+equal capacitors it fell from 20.0 to 0 uV without mismatch and from 19.4 to 1.4 uV on tt
+sample 8.
+
+A charge q that a clock edge puts on one summing node, of alternating sign at the two edges,
+is a current whose 200 kHz component has a peak of 4 f q; it flows through Rf and reaches the
+output through H, the magnitude of the closed loop's response at 200 kHz against DC:
+
+    V1 = 4 f q Rf H(f)
+
+With Rf of 1.86 MOhm and H of 0.28 this is 0.42 mV per fC. A copy with 1 fF added from ph1
+to sp (1.8 fC an edge) read 0.18 mV per fC with the loop off. The aim of 1.5 uV is then about
+8 aC an edge, 4.6 aF of unequal coupling from a phase line. A charge of the same sign at both
+edges gives the 2f sawtooth instead, the 400 kHz component of "400 kHz with the loop off".
+
+dV. The in-phase part is the ripple loop's own error current Ie = 4 f Ceff dV (section
+"Ripple-loop range and floor"). dV, the voltage between the summing nodes, is -1.6 to +1.9
+mV on CI's draw. Attempt 8 set each sample's sum_n reference to cancel its own dV, a constant,
+which is the best that a slow null loop could do: the in-phase part moved by 4.4 uV per mV of
+dV at tt, 4.6 at ss_cold and 7.1 at ss_hot (3.1 by 4 f Ceff dV with Ceff of 7.6 fF), and the
+worst sample of each corner moved from 26.5 to 28.7 uV at tt, 18.1 to 13.5 uV at ss_cold and
+33.8 to 30.8 uV at ss_hot, since the worst samples are quadrature. An ideal continuous null loop
+(1 uS into 10 pF) made it worse, up to 92 uV at ss_hot, because the summing nodes carry a
++/-0.27 mV square at 200 kHz (the buffers' mismatch current over the integrator amplifiers'
+gm), which the loop integrated onto the reference; a real null loop must read both phases
+alike. No dV loop is built: its best case leaves the worst samples within 5 uV of where they
+are.
+
+Layout. Attempts 9 and 10 drew the stage's m3 trunks on both sides of the centre line for every
+net but the pairs, and attempt 10 also put sp and sn between gp and gn in CH1's channels. The
+sum of the differences on sp against sn fell from 4.3 to 3.0 and 1.0 fF, but the floor did not
+follow: attempt 9 gave 2.0 to 18.2 uV at tt and 3.4 to 24.8 uV at ss_cold, attempt 10 11.1 to
+29.0 and 18.4 to 41.8 uV, with a new quadrature part of -18 to -38 uV at ss_cold. Neither is
+kept. The sum of the differences does not rank the layouts, so a redraw is judged by the chop
+bench.
+
+Bound. With every capacitor of the stage equal to its mirror, dV at zero and CH1 as ideal
+switches, CI's draw still reads 0.41 to 6.30 uV at tt and 0.22 to 4.86 uV at ss_cold, above
+1.5 uV on 5 of 8 samples at each corner; without mismatch the same copy reads zero. The rest
+is the random difference between the two sides' devices. The aim is out of reach of these
+levers, and ``ripple_floor`` stays in ``signoff/pending`` with the committed design's figures.
+A floor that low needs the edge charge itself removed, for example by a chopper whose two
+phases move equal and opposite charge onto each summing node at every edge, or a notch that
+reads the output only between the edges; neither was tried.

@@ -270,16 +270,23 @@ five draws of 30 chop samples on the same circuit in ``runs/second_draws.md``.
    * - R27
      - The ripple row fails a held-out sample.
      - serious
-     - Next release: the 200 kHz floor (R32).
-     - ``ripple_floor`` in ``signoff/pending``
-     - open
+     - The floor's parts found and three attempts made (R32); two draws of 30 of our own at
+       ss_cold and tt, seeds 23 and 24 (``runs/floor_draws.md``).
+     - chop bench on two draws of 30, ``ripple_floor`` in ``signoff/pending``
+     - the ripple row and its 30 dB stretch hold on all 60 samples (least 45.20 dB at ss_cold,
+       31.86 dB at tt), but no sample of them has a loop-off ripple under 0.48 mV; the floor
+       is 0.58 to 23.3 uV at ss_cold and 2.7 to 34.9 uV at tt, so a sample like the held-out one
+       (0.085 mV) would still fail. Open: ``ripple_floor`` stays pending
    * - R28
      - Clock lines couple unequally to the fold nodes in the drawn stage.
      - minor
      - None in the input stage. The hold nodes are drawn with equal coupling when the ripple
        loop is drawn.
-     - the drawn ripple loop's extraction, fourth release
-     - open until the ripple loop is drawn
+     - the drawn ripple loop's extraction, fourth release; copies of the chop decks with the
+       phase lines' couplings made equal, pair by pair (``runs/ripple_attempts.md``)
+     - without mismatch, equal phase couplings to foldp and foldn moved the loop-on floor from
+       11.27 to 8.51 uV at tt, and to sp and sn to 4.83 uV; the summing nodes matter more than
+       the fold nodes. Open until the ripple loop is drawn
    * - R29
      - CI time after the third release.
      - serious
@@ -308,9 +315,16 @@ five draws of 30 chop samples on the same circuit in ``runs/second_draws.md``.
    * - R32
      - The named levers cannot reach a 1.5 uV floor.
      - serious
-     - Next release.
-     - ``ripple_floor`` in ``signoff/pending``
-     - open
+     - Quadrature path found first (it is not through the ripple loop; with the in-phase part it
+       comes from the drawn input stage's unequal capacitance and the devices' mismatch); dV cut
+       to zero in attempt 8, the stage's trunks redrawn on both sides in attempts 9 and 10
+       (``doc/design_notes.rst``, "The 200 kHz floor after the hold").
+     - copies of CI's chop decks (seed 1) and the chop bench at tt and ss_cold with the scratch
+       layouts, ``runs/ripple_attempts.md``
+     - none of the three attempts is kept: dV at zero left the worst samples within 5 uV, and
+       the layouts moved the worst sample to ss_cold (24.8 uV) or raised both corners (41.8 uV).
+       A mirrored stage with dV at zero and ideal CH1 still reads 0.41 to 6.30 uV at tt. Open:
+       ``ripple_floor`` stays pending with 7.5 to 26.5 uV at tt and 4.0 to 17.8 uV at ss_cold
    * - R33
      - Hold nodes through power-down and wake.
      - serious
