@@ -127,7 +127,7 @@ high resistance and capacitance; ff at 1.98 V and 85 C with low resistance and c
 and, where mismatch matters, over 8 mismatch samples at each corner.
 
 Unless a row says otherwise, each figure is from CI's run on a clean clone of commit
-c82a551 (``runs/signoff.md``), with the input stage extracted and the other leaves schematic.
+39bf83c (``runs/signoff.md``), with the input stage extracted and the other leaves schematic.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ c82a551 (``runs/signoff.md``), with the input stage extracted and the other leav
    * - Ripple at 400 kHz, loop on
      - same samples
      - 16.8 to 83.4 uV
-     - 89.8 uV (ff_hot)
+     - 89.0 uV (ff_hot)
      - not specified
    * - Input noise at 10 Hz, bridge included (estimate)
      - referred to the bridge output

@@ -36,7 +36,7 @@ keeps the integrators' own 200 kHz triangle away from Gm3, so the loop adds no r
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit c82a551, which signs off the five
+Every figure below is from `.ci/run` on a clean clone of commit 39bf83c, which signs off the five
 configurations in `signoff/` side by side, recorded in [runs/signoff.md](runs/signoff.md) with
 every corner and sample. In the whole circuit (`signoff/espalto.toml`) and the ripple-loop range
 bench (`signoff/ripple_range.toml`) the input stage is the C-only extraction of its drawn layout,
@@ -50,7 +50,8 @@ transistors, ripple-loop range, input stage alone, clock generator) follow the l
 offset and ripple rows are judged on CI's fixed draw of 8 samples a corner. Two draws of 30
 samples on the same circuit, [runs/hold_draws.md](runs/hold_draws.md), at ss_cold and tt, met
 both rows and the ripple row's 30 dB stretch on all 60 samples (offsets -8.95 to 9.33 uV, least
-ripple reduction 38.85 dB). The model row is missed at three corners and stands in
+ripple reduction 38.85 dB), and so did two more with seeds 23 and 24,
+[runs/floor_draws.md](runs/floor_draws.md) (offsets -9.18 to 4.87 uV, least 31.86 dB). The model row is missed at three corners and stands in
 `signoff/pending`, so `signoff/espalto.toml` ends in SIGNOFF OPEN; the other four configurations
 end in SIGNOFF PASS.
 
@@ -58,9 +59,9 @@ end in SIGNOFF PASS.
 |---|---|---|---|---|---|---|
 | Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 dB | 39.999 dB | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 dB | 39.71 dB | ss_cold | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Input offset without trim, every mismatch sample | at least -30, at most 30 uV | 6.1118 uV (CI); 9.33 uV (draws of 30) | ss_cold sample 8; tt sample 29 of seed 22 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 dB | 32.068 dB (CI); 38.85 dB (draws of 30) | tt sample 8; tt sample 1 of seed 22 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Output ripple reduction, stretch goal | at least 30 dB | 32.068 dB (CI); 38.85 dB (draws of 30) | tt sample 8; tt sample 1 of seed 22 | met (stretch) | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml; runs/hold_draws.md |
+| Input offset without trim, every mismatch sample | at least -30, at most 30 uV | 6.1127 uV (CI); 9.33 uV (draws of 30) | ss_cold sample 8; tt sample 29 of seed 22 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml; runs/hold_draws.md, runs/floor_draws.md |
+| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 dB | 32.067 dB (CI); 31.86 dB (draws of 30) | tt sample 8; tt sample 8 of seed 24 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml; runs/floor_draws.md |
+| Output ripple reduction, stretch goal | at least 30 dB | 32.067 dB (CI); 31.86 dB (draws of 30) | tt sample 8; tt sample 8 of seed 24 | met (stretch) | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml; runs/floor_draws.md |
 | Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 nV/rtHz | 33.012 nV/rtHz | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Closed-loop -3 dB bandwidth | at least 20 kHz | 44.648 kHz | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 us | 38.998 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
@@ -71,8 +72,8 @@ end in SIGNOFF PASS.
 | Phase margin of the common-mode feedback loop | at least 45 deg | 62.344 deg | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Phase margin of the ripple-loop integrator, differential and common mode | at least 45 deg | 80.728 deg | ff_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Start-up from the supply ramp to 0.1% of the final output | at most 1000 us | 87.728 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Output ripple at 200 kHz, loop off over loop on, with 10 mV of input-pair offset in either sign | at least 20 dB | 74.959 dB | ss_hot offset_mv=10 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/ripple_range.toml |
-| Input offset left by the ripple loop, with 10 mV of input-pair offset in either sign | at least -30, at most 30 uV | 5.4422 uV | ss_hot offset_mv=-10 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/ripple_range.toml |
+| Output ripple at 200 kHz, loop off over loop on, with 10 mV of input-pair offset in either sign | at least 20 dB | 79.49 dB | ss_hot offset_mv=10 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/ripple_range.toml |
+| Input offset left by the ripple loop, with 10 mV of input-pair offset in either sign | at least -30, at most 30 uV | 5.3657 uV | ss_hot offset_mv=-10 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/ripple_range.toml |
 | Systematic input offset of the drawn stage, choppers held in ph1, against the specification's input offset limit | at least -30, at most 30 uV | -0.01494 uV | tt | met | drawn stage, extracted | runs/signoff.md, signoff/input_stage.toml |
 | Chopper phase pulses shorter than 2 us, over stops, starts and power-down | at most 0 | 0 | tt | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
 | Non-overlap of ph1 and ph2 at half swing, both gaps, every edge | at least 1 ns | 1.5 ns | ff_hot | met | netlist of extracted kit cells | runs/signoff.md, signoff/clockgen.toml |
@@ -203,11 +204,22 @@ the peak-to-peak with the loop off and on, the wake bench the hold nodes' droop,
 bench on the transistors holds the loop-off ripple as a row. The offset from the two sides'
 feedback-ratio mismatch was measured (`runs/feedback_ratio.md`).
 
-Still open, as listed in `signoff/pending`: the ripple loop's floor (3 uV wanted, 3.6 to 126 uV
-on the extracted stage, though the ripple row itself is met on every sample), the sequencer's
+The 200 kHz ripple left with the loop on, 4.0 to 30.1 uV at the output on CI's draw, was taken
+apart on copies of the chop decks (`runs/ripple_attempts.md`, doc/design_notes.rst "The 200 kHz
+floor after the hold"). Its quadrature part does not come through the ripple loop; without
+mismatch the whole floor, and the 400 kHz step, come from the drawn input stage's unequal
+capacitance, most of it on the summing nodes, and vanish when every capacitor equals its mirror.
+Three attempts did not reach the 1.5 uV aim: the summing nodes' voltage difference set to zero
+(attempt 8) and two redraws of the stage's trunks (attempts 9 and 10), none of them kept. A
+mirrored stage with that voltage at zero and ideal input switches still leaves 0.2 to 6.3 uV
+from the devices' mismatch, so the floor stays in `signoff/pending` with its best figure.
+
+Still open, as listed in `signoff/pending`: the ripple loop's floor (1.5 uV wanted, 4.0 to 30.1 uV
+on CI's draw, though the ripple row itself is met on every sample), the sequencer's
 power-down and reset cases on the transistors (run on the model only), the wake counter, which
 reconnects Cint on the first tick instead of the second at tt and ff_hot in whole-core runs,
 the model's wake, which no longer follows the transistors' within 15% at tt, ss_hot and ff_hot
-since the hold, the 400 kHz aim of 20 uV (9 to 90 uV, from the chopper edges' own step, which is
-there with the loop off too), and a wider Rin or a tighter output common mode against the
+since the hold, the 400 kHz aim of 20 uV (9.3 to 89 uV, a step at every chopper edge from the
+drawn input stage's unequal capacitance on the summing nodes, there with the loop off too), and a
+wider Rin or a tighter output common mode against the
 feedback-ratio term.

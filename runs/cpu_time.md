@@ -1,5 +1,37 @@
 # CPU time of the benches
 
+## The 200 kHz floor
+
+`.ci/run` on a clean clone of commit 39bf83c (`runs/signoff.md`) took 25 minutes 4 seconds of
+wall time and 11,168 s of user time (186 CPU minutes) plus 92 s of system time on the 8-core
+build machine with nothing else running, within the 30 minutes and 200 CPU minutes that CI must
+stay under; on 2 cores the same work would take about 94 minutes at full use. Against commit
+3524a3d's 11,702 s it saves 534 s: commit 3796d12 cut the chop bench's run from 200 to 180 us
+(loop on from 60 us instead of 80) and the ripple-range bench's from 220 to 160 us. The 32 chop runs' mean wall time fell from 237 to 206 s and the ripple-range runs'
+from 641 to 466 s, while the wake, supply and model runs, which start after the chop runs,
+took longer (464 against 390 s, 228 against 192 s, 194 against 161 s) with more runs beside
+them. The floor's attempts added no bench to CI. The table is from
+`python3 runs/run_times.py /tmp/ci14/build/signoff`.
+
+| Configuration | Bench | Runs | Mean wall time | Longest | First start | Last end |
+|---|---|---|---|---|---|---|
+| input_stage | offset | 3 | 1 s | 1 s | 0 s | 1 s |
+| clockgen | clockgen | 4 | 353 s | 358 s | 7 s | 365 s |
+| espalto | chop | 32 | 206 s | 512 s | 8 s | 1055 s |
+| espalto | gain | 4 | 335 s | 360 s | 8 s | 368 s |
+| ripple_range | ripple_range | 8 | 466 s | 493 s | 9 s | 502 s |
+| sequencer | seq_cosim | 4 | 700 s | 737 s | 10 s | 747 s |
+| espalto | noise | 4 | 5 s | 5 s | 949 s | 968 s |
+| espalto | bw | 4 | 2 s | 3 s | 968 s | 973 s |
+| espalto | wake | 4 | 464 s | 496 s | 973 s | 1469 s |
+| espalto | supply | 2 | 228 s | 233 s | 1000 s | 1244 s |
+| espalto | stab | 4 | 4 s | 7 s | 1035 s | 1053 s |
+| espalto | model | 4 | 194 s | 201 s | 1053 s | 1435 s |
+| espalto | seq | 1 | 2 s | 2 s | 1244 s | 1246 s |
+| espalto | seq_reset | 1 | 0 s | 0 s | 1246 s | 1246 s |
+| espalto | flow | 1 | 76 s | 76 s | 1246 s | 1322 s |
+
+
 ## Hold before Gm3
 
 `.ci/run` on a clean clone of commit 3524a3d (`runs/signoff.md`) took 25 minutes 43 seconds of

@@ -193,7 +193,7 @@ with `--t-on 60e-6`) with 1 fF added from ph1 to sp, 1.8 fC at each edge of ph1,
 200 kHz output phasor by 0.324 mV with the loop off and 0.363 mV with it on: 0.18 and 0.20 mV
 per fC, half of the equation's figure (the difference was not separated). The loop-on ripple of
 that copy went from 10.03 to 353 uV, mostly in quadrature, so the loop does not remove a charge
-injected at the edges. At 0.18 mV per fC the aim of 1.5 uV is 8 aC a edge, 4.6 aF of unequal
+injected at the edges. At 0.18 mV per fC the aim of 1.5 uV is 8 aC an edge, 4.6 aF of unequal
 coupling from a 1.8 V phase line to one summing node, or the equivalent from any other net that
 moves at the edges.
 
@@ -232,7 +232,7 @@ that passed `signoff run` of a copy of `signoff/input_stage.toml` (DRC, LVS, PEX
 row; SIGNOFF PASS), and each was run with the chop bench of a copy of `signoff/espalto.toml` whose
 layout key named the scratch GDS:
 
-    signoff sim COPY_OF_espalto.toml chop --corner tt,ss_cold -j 4 --out build/l11/chop
+    signoff sim COPY_OF_espalto.toml chop --corner tt,ss_cold -j 4 --out RUN_FOLDER
 
 These decks turn the loop on at 60 us (commit 3796d12), so they were read with
 `--t-on 60e-6`. The committed layout, run the same way on commit 3796d12
@@ -268,7 +268,7 @@ redraw must be judged by the chop bench, not by the extraction alone.
 
 ### What the three levers leave together
 
-Copies of CI's draw (seed 1, 8 samples, decks of commit 3796d12) with every capacitor of the
+Copies of CI's draw (seed 1, 8 samples) with every capacitor of the
 extracted stage made equal to its mirror read 2.62 to 15.80 uV at tt and 3.54 to 15.67 uV at
 ss_cold. With dV also cut to zero as in attempt 8, and CH1 as ideal switches, they read 0.41 to
 6.30 uV at tt and 0.22 to 4.86 uV at ss_cold: the aim of 1.5 uV is missed on 5 of the 8 samples

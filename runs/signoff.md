@@ -1,5 +1,100 @@
 # Sign-off runs
 
+## The 200 kHz floor
+
+`.ci/run` on a clean clone of commit 39bf83c (`git clone` into /tmp, empty HOME), 2026-12-24,
+alone on the 8-core build machine: exit 0 after 25 minutes 4 seconds of wall time and 11,168 s
+of user time (`/usr/bin/time -v` around it, `runs/cpu_time.md`). The circuit is that of commit
+c82a551; commit 3796d12 cut the chop bench's window to 180 us with the loop on from 60 us and the
+ripple-range bench's to 160 us, and the commits after it add records and documents and change
+the reasons of two rows of `signoff/pending`. The last lines were
+
+    SIGNOFF PASS clockgen: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+    SIGNOFF OPEN espalto (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS input_stage: 5 passed; not applicable: lock, lef, rebuilt, goals
+    SIGNOFF PASS ripple_range: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+    SIGNOFF PASS sequencer: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+
+`signoff/espalto.toml` is OPEN for the model row alone, as before, and the three planted faults
+were caught. Against c82a551's run (tables compared row by row) only four figures moved, all
+with the shorter windows: the offset's extremes by under 0.001 uV, the ripple reduction's least
+from 32.068 to 32.067 dB, the ripple-range bench's least reduction from 74.959 to 79.49 dB and
+its offset from 5.4422 to 5.3657 uV. The loop-on ripple at 200 kHz, which the floor concerns, is
+7.48 to 26.51 uV at tt, 4.03 to 17.84 uV at ss_cold, 8.20 to 30.10 uV at ss_hot and 7.37 to
+27.78 uV at ff_hot, and the 400 kHz component with the loop on 9.3 to 89.0 uV
+(`python3 runs/draw_table.py --ripple` on the run folder). The tables are copied unchanged from
+each run's `build/signoff/NAME/spec/table.md`. The commit that records this run changes
+README.md, doc/datasheet.rst and runs/ only, none of which CI reads.
+
+### signoff/espalto.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Closed-loop gain, bridge to output, at typical | at least 39.8, at most 40.2 | 39.999 | dB | tt | 39.999 | 39.999 | met on the schematic |
+| Closed-loop gain, bridge to output, every corner | at least 39.5, at most 40.5 | 39.71 | dB | ss_cold | 39.71 | 40.14 | met on the schematic |
+| Input offset without trim, every mismatch sample | at least -30, at most 30 | 6.1127 | uV | ss_cold sample 8 | -2.2899 | 6.1127 | met on the schematic |
+| Output ripple at 200 kHz, loop off over loop on, same sample | at least 20 | 32.067 | dB | tt sample 8 | 32.067 | 86.088 | met on the schematic |
+| Output ripple reduction, stretch goal | at least 30 | 32.067 | dB | tt sample 8 | 32.067 | 86.088 | met on the schematic (stretch) |
+| Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 | 33.012 | nV/rtHz | ss_hot | 22.604 | 33.012 | met on the schematic |
+| Closed-loop -3 dB bandwidth | at least 20 | 44.648 | kHz | ss_hot | 44.648 | 74.04 | met on the schematic |
+| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 | 38.998 | us | ss_hot | 14.794 | 38.998 | met on the schematic |
+| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 | 42.393 | us | ss_hot | 18.036 | 42.393 | met on the schematic (stretch) |
+| Active supply current | at most 240 | 211.48 | uA | tt | 211.48 | 211.48 | met on the schematic |
+| Power-down supply current | at most 500 | 127.44 | nA | ff_hot | 127.44 | 127.44 | met on the schematic |
+| Phase margin of the differential feedback loop | at least 45 | 87.926 | deg | ss_cold | 87.926 | 88.064 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 62.344 | deg | tt | 62.344 | 65.858 | met on the schematic |
+| Phase margin of the ripple-loop integrator, differential and common mode | at least 45 | 80.728 | deg | ff_hot | 80.728 | 83.402 | met on the schematic |
+| Start-up from the supply ramp to 0.1% of the final output | at most 1000 | 87.728 | us | ss_hot | 52.122 | 87.728 | met on the schematic |
+| Model against transistors, wake-up time | at most 15 | 42.851 | % | ss_hot | 7.5072 | 42.851 | missed on the schematic |
+| Sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 2497.1 | ns | tt | 2497.1 | 2497.1 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.217 | ns | tt | 0.217 | 0.217 | met |
+| Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+
+### signoff/sequencer.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Test-mode states missing, out of order, with wrong enables or with a wrong tick count, one strobed sequence with the RTL in d_cosim | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Ticks by which the longest test-mode state outlasts its count | at most 0 | 0 | ticks | tt | 0 | 0 | met on the schematic |
+| atest against the ripple-loop integrator output, worst one-period mean in the three test states, 10 pF and 10 MOhm tester load | at most 1 | 0.74838 | mV | ss_cold | 0.02621 | 0.74838 | met on the schematic |
+| atest in normal before the strobe, released to the tester load | at most 10 | 0.28793 | mV | ff_hot | 0.11293 | 0.28793 | met on the schematic |
+| Fall of atest after the sequence, against the 100 us decay of the tester load alone | at least 90, at most 110 | 99.757 | % | ss_cold | 99.757 | 99.817 | met on the schematic |
+| Limits missed by the production test on the sequence, offset and ripple reduction | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Raw offset read by the production test in the chopping-off state, 3 mV emulated | at least 2.7, at most 3.3 | 3.1157 | mV | ss_hot | 2.9374 | 3.1157 | met on the schematic |
+| Ripple reduction read by the production test, ripple-loop-off state against loop on, 3 mV emulated | at least 20 | 75.065 | dB | ss_hot | 75.065 | 87.502 | met on the schematic |
+
+### signoff/ripple_range.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output ripple at 200 kHz, loop off over loop on, with 10 mV of input-pair offset in either sign | at least 20 | 79.49 | dB | ss_hot offset_mv=10 | 79.49 | 97.407 | met on the schematic |
+| Input offset left by the ripple loop, with 10 mV of input-pair offset in either sign | at least -30, at most 30 | 5.3657 | uV | ss_hot offset_mv=-10 | -4.4327 | 5.3657 | met on the schematic |
+
+### signoff/input_stage.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Systematic input offset of the drawn stage, choppers held in ph1, against the specification's input offset limit | at least -30, at most 30 | -0.01494 | uV | tt | -0.01494 | 3.7603e-06 | met |
+
+### signoff/clockgen.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Chopper phase pulses shorter than 2 us, over stops, starts and power-down | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Non-overlap of ph1 and ph2 at half swing, both gaps, every edge | at least 1 | 1.5 | ns | ff_hot | 1.5 | 3.7 | met |
+| Non-overlap of ph1 and ph2 from 10% to 10% of the swing | at least 0 | 0.9 | ns | ff_hot | 0.9 | 2.5 | met |
+| Falling phase edges measured, exactly the 30 that the bench's modes allow | at least 30, at most 30 | 30 |  | tt | 30 | 30 | met |
+| Phases not held straight (ph1 high, ph2 low) while chopping is off or in power-down | at most 0 | 0 |  | tt | 0 | 0 | met |
+| tick pulses in power-down | at most 0 | 0 |  | tt | 0 | 0 | met |
+| tick pulses while chopping is off, one for each of the 4 clk periods | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met |
+| Latest rise of cint_on after wake, in ticks, -1 for a rise off a tick edge | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met |
+| Earliest rise of cint_on after wake, in ticks | at least 2 | 2 |  | tt | 2 | 2 | met |
+| Wrong static levels of int_rst, cint_on and pd_b in each mode | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Clock generator current in power-down, clk running | at most 100 | 46.004 | nA | ff_hot | 24.133 | 46.004 | met |
+
+
 ## Hold before Gm3
 
 `.ci/run` on a clean clone of commit c82a551 (`git clone` into /tmp, empty HOME), 2026-12-24,
