@@ -968,7 +968,8 @@ The 200 kHz floor after the hold
 --------------------------------
 With the hold the loop-on ripple at 200 kHz is 7.5 to 26.5 uV at tt and 4.0 to 17.8 uV at
 ss_cold on CI's draw (chop runs on commit 3796d12), whatever each sample's offset, and the
-aim is 1.5 uV, so that a sample with 0.1 mV of loop-off ripple still keeps 20 dB. The
+aim is 1.5 uV (Espalto architecture, "The 200 kHz floor"), under which the 20 dB row holds for every
+sample whose loop-off ripple is 15 uV or more; the held-out sample of the review had 85 uV. The
 experiments and attempts are in ``runs/ripple_attempts.md`` ("The floor after the hold: its
 parts" and after); each ran on copies of the chop decks, which keep each sample's mismatch.
 
