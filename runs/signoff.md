@@ -23,8 +23,8 @@ its offset from 5.4422 to 5.3657 uV. The loop-on ripple at 200 kHz, which the fl
 7.48 to 26.51 uV at tt, 4.03 to 17.84 uV at ss_cold, 8.20 to 30.10 uV at ss_hot and 7.37 to
 27.78 uV at ff_hot, and the 400 kHz component with the loop on 9.3 to 89.0 uV
 (`python3 runs/draw_table.py --ripple` on the run folder). The tables are copied unchanged from
-each run's `build/signoff/NAME/spec/table.md`. The commit that records this run changes
-README.md, doc/datasheet.rst and runs/ only, none of which CI reads.
+each run's `build/signoff/NAME/spec/table.md`. The commits after 39bf83c change README.md,
+doc/ and runs/ only, none of which CI reads.
 
 ### signoff/espalto.toml
 
