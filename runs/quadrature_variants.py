@@ -33,6 +33,8 @@ with runs/ripple_split.py. Variants (several may be given):
                  reference gate of the sum_n amplifier in place of vref
   static=V       the reference gate of the sum_n amplifier at vref + V, a constant
   ideal_sw       the ripple loop's reset, hold and isolation switches as ideal switches
+  inject=C       a capacitor C from ph1 to sp beside the input stage, a known charge of
+                 C x vdd on sp at every edge of ph1, alternating in sign
 """
 import re
 import sys
@@ -210,6 +212,9 @@ def make(source, target, variants):
                     names[match.group(1)] = (match.group(2), match.group(4), match.group(3))
             devices = [f"XM{kind}{name}" for name in names for kind in "NP"]
             cells = ideal_switches(cells, "espalto_rrl", devices, list(names.values()), "2k", "1e14")
+        elif variant.startswith("inject="):
+            stage = re.search(r"^xinput vdd vss sp sn .*$", deck, flags=re.M).group(0)
+            deck = deck.replace(stage, f"{stage}\nCinj_sp sp ph1 {variant[7:]}")
         else:
             sys.exit(f"unknown variant {variant}")
     deck = deck.replace(rrl_line, "\n".join([new_line] + buffers))

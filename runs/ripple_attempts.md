@@ -189,7 +189,8 @@ bandwidth:
     V1 = 4 f q Rf |H(f)|,  0.42 mV per fC
 
 A copy of tt sample 8's deck without mismatch (`MC_MM_SWITCH=0`, decks of commit 3796d12, read
-with `--t-on 60e-6`) with 1 fF added from ph1 to sp, 1.8 fC at each edge of ph1, moved the
+with `--t-on 60e-6`) with 1 fF added from ph1 to sp, 1.8 fC at each edge of ph1 (variants
+`nominal inject=1f` against `nominal` of `runs/quadrature_variants.py`), moved the
 200 kHz output phasor by 0.324 mV with the loop off and 0.363 mV with it on: 0.18 and 0.20 mV
 per fC, half of the equation's figure (the difference was not separated). The loop-on ripple of
 that copy went from 10.03 to 353 uV, mostly in quadrature, so the loop does not remove a charge
