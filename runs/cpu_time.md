@@ -13,6 +13,13 @@ took longer (464 against 390 s, 228 against 192 s, 194 against 161 s) with more 
 them. The floor's attempts added no bench to CI. The table is from
 `python3 runs/run_times.py /tmp/ci14/build/signoff`.
 
+The run on a clean clone of commit 089829f, the commit submitted with this record (records,
+documents, an experiment script and two reasons of `signoff/pending` changed), took 25 minutes
+58 seconds of wall time and 11,593 s of user time (193 CPU minutes) plus 93 s of system time,
+alone on the machine; about 97 minutes at full use of 2 cores. Its runs took 2 to 10% longer
+than 39bf83c's (chop mean 211 s, wake 470 s, model 210 s) with the same figures, so 425 s of the
+difference is run-to-run spread on this machine, and the margin to 200 CPU minutes is 7 minutes.
+
 | Configuration | Bench | Runs | Mean wall time | Longest | First start | Last end |
 |---|---|---|---|---|---|---|
 | input_stage | offset | 3 | 1 s | 1 s | 0 s | 1 s |

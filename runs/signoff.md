@@ -23,8 +23,11 @@ its offset from 5.4422 to 5.3657 uV. The loop-on ripple at 200 kHz, which the fl
 7.48 to 26.51 uV at tt, 4.03 to 17.84 uV at ss_cold, 8.20 to 30.10 uV at ss_hot and 7.37 to
 27.78 uV at ff_hot, and the 400 kHz component with the loop on 9.3 to 89.0 uV
 (`python3 runs/draw_table.py --ripple` on the run folder). The tables are copied unchanged from
-each run's `build/signoff/NAME/spec/table.md`. The commits after 39bf83c change README.md,
-doc/ and runs/ only, none of which CI reads.
+each run's `build/signoff/NAME/spec/table.md`. `.ci/run` ran again, alone on the machine, on a clean clone of commit 089829f, which adds an
+experiment variant to `runs/quadrature_variants.py`, the reasons of two rows of `signoff/pending`,
+records and documents: exit 0 after 25 minutes 58 seconds of wall time and 11,593 s of user time,
+the same five last lines, 123 tests passed, and every table identical to 39bf83c's, compared file
+by file. The commit that records it changes runs/ only.
 
 ### signoff/espalto.toml
 
