@@ -68,7 +68,8 @@ Pins
      - power-down, active high
    * - rst_n
      - digital input
-     - clears the sequencer, active low
+     - clears the sequencer, active low; hold it low, or pd high, until the supply is up,
+       because the sequencer has no power-on reset
    * - tm_strobe
      - digital input
      - starts one test-mode sequence on its rising edge
@@ -169,17 +170,17 @@ Unless a row says otherwise, each figure is from CI's run on a clean clone of co
      - 44.6 kHz (ss_hot)
      - at least 20 kHz
    * - Wake-up to 0.1% of the final output
-     - after 1 ms of power-down
+     - after 1 ms of power-down, 2.5 mV bridge signal, output averaged over one clk period
      - 31.5 us
      - 39.0 us (ss_hot)
      - 150 us
    * - Wake-up to 0.05% of the final output
-     - after 1 ms of power-down
+     - after 1 ms of power-down, 2.5 mV bridge signal, output averaged over one clk period
      - 37.6 us
      - 42.4 us (ss_hot)
      - 150 us (stretch)
    * - Start-up from the supply ramp to 0.1%
-     - 10 us ramp
+     - 10 us ramp, sequencer held in reset during the ramp
      - 57.7 us
      - 87.7 us (ss_hot)
      - 1000 us
@@ -227,8 +228,9 @@ Noise is an estimate. ngspice has no periodic noise analysis, so the noise bench
 
 The output keeps a small sawtooth at 400 kHz, a step of the same sign at every chopper edge that
 decays at the closed loop's bandwidth. It is there with the ripple loop off as well, and the loop
-adds nothing to it (``runs/ripple_hold.md``). If your converter samples in step with clk, take
-whole clk periods.
+adds nothing to it (``runs/ripple_hold.md``). After a wake, a single sample of the output
+settles later than the one-period average that the wake rows give, and a reading whose 0.1% is
+smaller than this step never settles to 0.1% in a single sample, so take whole clk periods.
 
 With the ripple loop on, the output keeps a 200 kHz ripple of its own that does not depend on
 the offset: 0.6 to 23 uV peak at ss_cold and 2.7 to 35 uV at tt at the output on two draws of 30
@@ -321,8 +323,8 @@ Production test
 
 ``espalto/production_test.py`` is the procedure that a tester runs on each part:
 
-1. Power the part with the bridge excited, clk running and rst_n high, and wait at least
-   100 us.
+1. Power the part with the bridge excited, clk running and rst_n low, raise rst_n once the
+   supply is up, and then wait at least 100 us.
 2. Raise tm_strobe half a clk period after a rising clk edge, and record the differential
    output and atest until 210 us after the strobe.
 3. Run ``python3 -m espalto.production_test --file RECORD --t-strobe T --t-clock T0 --supply

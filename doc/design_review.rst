@@ -385,3 +385,10 @@ five draws of 30 chop samples on the same circuit in ``runs/second_draws.md``.
        Cint. Ct and Ch add about 7,000 um2 of MIM.
      - the area figures of the drawn blocks and the core
      - open
+   * - R42
+     - One output sample after a wake; power-up with rst_n high.
+     - minor
+     - Datasheet and README: wake rows are one-period averages; hold rst_n low, or pd high,
+       through the supply ramp.
+     - no bench
+     - documented, not simulated in CI

@@ -64,14 +64,14 @@ end in SIGNOFF PASS.
 | Output ripple reduction, stretch goal | at least 30 dB | 32.067 dB (CI); 31.86 dB (draws of 30) | tt sample 8; tt sample 8 of seed 24 | met (stretch) | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml; runs/floor_draws.md |
 | Input noise at 10 Hz at the bridge output, bridge included (estimate) | at most 35 nV/rtHz | 33.012 nV/rtHz | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Closed-loop -3 dB bandwidth | at least 20 kHz | 44.648 kHz | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Wake-up after 1 ms power-down, to 0.1% of the final output | at most 150 us | 38.998 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Wake-up after 1 ms power-down, to 0.05% of the final output | at most 150 us | 42.393 us | ss_hot | met (stretch) | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Wake-up after 1 ms power-down, 2.5 mV bridge signal, output averaged over one clk period, to 0.1% of the final output | at most 150 us | 38.998 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Wake-up after 1 ms power-down, 2.5 mV bridge signal, output averaged over one clk period, to 0.05% of the final output | at most 150 us | 42.393 us | ss_hot | met (stretch) | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Active supply current | at most 240 uA | 211.48 uA | tt | met | extracted input stage, other leaves schematic, sequencer of kit cells | runs/signoff.md, signoff/espalto.toml |
 | Power-down supply current | at most 500 nA | 127.44 nA | ff_hot | met | extracted input stage, other leaves schematic, sequencer of kit cells | runs/signoff.md, signoff/espalto.toml |
 | Phase margin of the differential feedback loop | at least 45 deg | 87.926 deg | ss_cold | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Phase margin of the common-mode feedback loop | at least 45 deg | 62.344 deg | tt | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Phase margin of the ripple-loop integrator, differential and common mode | at least 45 deg | 80.728 deg | ff_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
-| Start-up from the supply ramp to 0.1% of the final output | at most 1000 us | 87.728 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
+| Start-up from the supply ramp to 0.1% of the final output, sequencer held in reset during the ramp | at most 1000 us | 87.728 us | ss_hot | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/espalto.toml |
 | Output ripple at 200 kHz, loop off over loop on, with 10 mV of input-pair offset in either sign | at least 20 dB | 79.49 dB | ss_hot offset_mv=10 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/ripple_range.toml |
 | Input offset left by the ripple loop, with 10 mV of input-pair offset in either sign | at least -30, at most 30 uV | 5.3657 uV | ss_hot offset_mv=-10 | met | extracted input stage, other leaves schematic | runs/signoff.md, signoff/ripple_range.toml |
 | Systematic input offset of the drawn stage, choppers held in ph1, against the specification's input offset limit | at least -30, at most 30 uV | -0.01494 uV | tt | met | drawn stage, extracted | runs/signoff.md, signoff/input_stage.toml |
@@ -114,7 +114,7 @@ Noise is an estimate: a `.noise` run with the choppers held, folded at the odd h
 | ibias | input | 5 uA bias current, sunk to vss in every mode |
 | clk | input | 200 kHz chopper clock, may run in power-down |
 | pd | input | power-down, high active |
-| rst_n | input | clears the sequencer to normal, low active |
+| rst_n | input | clears the sequencer to normal, low active; hold it low, or pd high, until the supply is up, because the sequencer has no power-on reset |
 | tm_strobe | input | a rising edge starts one test-mode sequence |
 | atest | analog | one ripple-loop integrator output during a sequence, released otherwise |
 | tick | output | one pulse a chopper cycle, stopped by pd, never by chop_en |
