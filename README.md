@@ -220,6 +220,7 @@ power-down and reset cases on the transistors (run on the model only), the wake 
 reconnects Cint on the first tick instead of the second at tt and ff_hot in whole-core runs,
 the model's wake, which no longer follows the transistors' within 15% at tt, ss_hot and ff_hot
 since the hold, the 400 kHz aim of 20 uV (9.3 to 89 uV, a step at every chopper edge from the
-drawn input stage's unequal capacitance on the summing nodes, there with the loop off too), and a
-wider Rin or a tighter output common mode against the
-feedback-ratio term.
+drawn input stage's unequal capacitance on the summing nodes, there with the loop off too), a
+wider Rin or a tighter output common mode against the feedback-ratio term, and CI's time on
+a slower build machine, where the same benches took 67 minutes and 499 CPU minutes and the wake
+runs ran past signoff's 30-minute time-out (`runs/cpu_time.md`).

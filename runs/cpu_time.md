@@ -1,5 +1,41 @@
 # CPU time of the benches
 
+## Wake reading and rst_n at power-up
+
+`.ci/run` on a clean clone of commit f805657 (`runs/signoff.md`), which changes documents only,
+failed on an 8-core build machine (KVM, Intel Xeon family 6 model 85 at 2.0 GHz) with nothing
+else running: 67 minutes 32 seconds of wall time and 29,936 s of user time (499 CPU minutes)
+plus 144 s of system time, against 25 minutes 58 seconds and 11,593 s for the same benches on
+089829f. So on this machine CI misses both the 30 minutes and the 200 CPU minutes; on 2 cores it
+would take about 250 minutes at full use, past the 120 minutes in which a run lands. The four
+wake runs hit signoff's 30-minute time-out of a run, which is why the run failed. Against
+39bf83c's table below the mean wall time of each bench of more than 2 s rose 1.8 to 4.1 times: clockgen 813 s
+(2.3x), gain 606 s (1.8x), chop 488 s (2.4x), ripple_range 960 s (2.1x), seq_cosim 1,507 s
+(2.2x), supply 827 s (3.6x), model 787 s (4.1x) and the flow 179 s (2.4x). The wake bench at tt,
+alone on the idle machine, took 1,405 s, three times its mean under full load before. Nothing
+in these benches changed, so the rise is the machine's. The table is from
+`python3 runs/run_times.py /tmp/ci_f805657/build/signoff`, without the later lone wake run; the
+wake row's 2 s are the files written as its runs started, which were ended at the time-out and
+wrote nothing after.
+
+| Configuration | Bench | Runs | Mean wall time | Longest | First start | Last end |
+|---|---|---|---|---|---|---|
+| input_stage | offset | 3 | 1 s | 1 s | 0 s | 1 s |
+| clockgen | clockgen | 4 | 813 s | 849 s | 9 s | 858 s |
+| espalto | gain | 4 | 606 s | 658 s | 10 s | 668 s |
+| espalto | chop | 32 | 488 s | 1039 s | 10 s | 2414 s |
+| ripple_range | ripple_range | 8 | 960 s | 1031 s | 10 s | 1041 s |
+| sequencer | seq_cosim | 4 | 1507 s | 1604 s | 13 s | 1616 s |
+| espalto | noise | 4 | 11 s | 12 s | 2147 s | 2170 s |
+| espalto | bw | 4 | 5 s | 6 s | 2161 s | 2172 s |
+| espalto | wake | 4 | 2 s | 3 s | 2170 s | 2174 s |
+| espalto | supply | 2 | 827 s | 843 s | 2346 s | 3188 s |
+| espalto | stab | 4 | 16 s | 28 s | 2379 s | 2432 s |
+| espalto | model | 4 | 787 s | 943 s | 2423 s | 3857 s |
+| espalto | seq | 1 | 6 s | 6 s | 3293 s | 3299 s |
+| espalto | seq_reset | 1 | 0 s | 0 s | 3299 s | 3299 s |
+| espalto | flow | 1 | 179 s | 179 s | 3299 s | 3478 s |
+
 ## The 200 kHz floor
 
 `.ci/run` on a clean clone of commit 39bf83c (`runs/signoff.md`) took 25 minutes 4 seconds of

@@ -1,5 +1,32 @@
 # Sign-off runs
 
+## Wake reading and rst_n at power-up
+
+`.ci/run` on a clean clone of commit f805657 (`git clone` into /tmp, empty HOME), 2026-12-25,
+alone on an 8-core build machine (KVM, Intel Xeon family 6 model 85 at 2.0 GHz): exit 2 after
+67 minutes 32 seconds of wall time and 29,936 s of user time (`/usr/bin/time -v` around it,
+`runs/cpu_time.md`). The commit changes only README.md, doc/datasheet.rst and
+doc/design_review.rst against fe972fd, whose circuits, benches and configurations are those of
+089829f's passing run above. 123 tests passed, and the last lines were
+
+    SIGNOFF PASS clockgen: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+    SIGNOFF FAIL espalto (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS input_stage: 5 passed; not applicable: lock, lef, rebuilt, goals
+    SIGNOFF PASS ripple_range: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+    SIGNOFF PASS sequencer: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+
+`signoff/espalto.toml` failed because the four wake runs had not finished after signoff's
+30-minute time-out of a run, so the wake, wake stretch and start-up rows were not measured;
+`make check` stopped there and did not print `signoff/pending`. Every other row of every
+table is identical to 39bf83c's below, compared line by line with each run's
+`build/signoff/NAME/spec/table.md`, the model row missed as before and the three planted faults
+caught. The machine is slower: every bench of more than 2 s took 1.8 to 4.1 times its wall time in 39bf83c's run
+(`runs/cpu_time.md`). The wake bench at tt, run alone afterwards on the idle machine with
+`signoff sim signoff/espalto.toml wake --corner tt`, took 1,405 s of wall time against a mean
+of 464 s under full load in 39bf83c's run, and printed wake 31.487 us, wake to 0.05% 37.648 us and
+start-up 57.705 us, which the datasheet gives at tt as 31.5, 37.6 and 57.7 us. The other three corners were not run again, and
+CI was not run again. The README and the datasheet keep citing 39bf83c's run.
+
 ## The 200 kHz floor
 
 `.ci/run` on a clean clone of commit 39bf83c (`git clone` into /tmp, empty HOME), 2026-12-24,
