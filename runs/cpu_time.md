@@ -36,6 +36,34 @@ wrote nothing after.
 | espalto | seq_reset | 1 | 0 s | 0 s | 3299 s | 3299 s |
 | espalto | flow | 1 | 179 s | 179 s | 3299 s | 3478 s |
 
+The run on a clean clone of commit 5cea99b, the commit submitted with this record (the record of
+f805657's run, the row `ci_time` of `signoff/pending` and a clause of the README's open list
+changed), passed on the same machine, alone: 57 minutes 21 seconds of wall time and 25,633 s of
+user time (427 CPU minutes) plus 136 s of system time, still past the 30 minutes and the 200 CPU
+minutes, and about 214 minutes at full use of 2 cores. Its four wake runs took 1,066 to 1,149 s,
+under the time-out that f805657's had run past; the supply and model runs took little more than
+half as long as in f805657's run (488 and 444 s against 827 and 787 s), so this machine's speed
+also varies from run to run by up to about 1.8 times. The table is from
+`python3 runs/run_times.py /tmp/ci_A/build/signoff`.
+
+| Configuration | Bench | Runs | Mean wall time | Longest | First start | Last end |
+|---|---|---|---|---|---|---|
+| input_stage | offset | 3 | 1 s | 1 s | 0 s | 1 s |
+| clockgen | clockgen | 4 | 897 s | 914 s | 10 s | 924 s |
+| ripple_range | ripple_range | 8 | 1007 s | 1072 s | 12 s | 1084 s |
+| espalto | gain | 4 | 707 s | 763 s | 13 s | 776 s |
+| espalto | chop | 32 | 478 s | 1073 s | 13 s | 2389 s |
+| sequencer | seq_cosim | 4 | 1581 s | 1699 s | 15 s | 1715 s |
+| espalto | noise | 4 | 9 s | 12 s | 2165 s | 2189 s |
+| espalto | bw | 4 | 5 s | 6 s | 2183 s | 2198 s |
+| espalto | wake | 4 | 1094 s | 1149 s | 2192 s | 3370 s |
+| espalto | supply | 2 | 488 s | 490 s | 2320 s | 2823 s |
+| espalto | stab | 4 | 10 s | 17 s | 2366 s | 2399 s |
+| espalto | model | 4 | 444 s | 469 s | 2394 s | 3260 s |
+| espalto | seq | 1 | 8 s | 8 s | 2836 s | 2844 s |
+| espalto | seq_reset | 1 | 0 s | 0 s | 2844 s | 2844 s |
+| espalto | flow | 1 | 170 s | 170 s | 2844 s | 3015 s |
+
 ## The 200 kHz floor
 
 `.ci/run` on a clean clone of commit 39bf83c (`runs/signoff.md`) took 25 minutes 4 seconds of

@@ -25,7 +25,14 @@ caught. The machine is slower: every bench of more than 2 s took 1.8 to 4.1 time
 `signoff sim signoff/espalto.toml wake --corner tt`, took 1,405 s of wall time against a mean
 of 464 s under full load in 39bf83c's run, and printed wake 31.487 us, wake to 0.05% 37.648 us and
 start-up 57.705 us, which the datasheet gives at tt as 31.5, 37.6 and 57.7 us. The other three corners were not run again, and
-CI was not run again. The README and the datasheet keep citing 39bf83c's run.
+CI was not run again on f805657. The README and the datasheet keep citing 39bf83c's run.
+
+`.ci/run` ran again on a clean clone of commit 5cea99b, which adds this record, the row
+`ci_time` of `signoff/pending` and a clause of the README's open list, on the same machine,
+alone: exit 0 after 57 minutes 21 seconds of wall time and 25,633 s of user time, 123 tests
+passed, the same five last lines as 39bf83c's below, and every table identical to 39bf83c's,
+compared line by line. Its four wake runs took 1,066 to 1,149 s, within the 30-minute time-out
+that f805657's had run past. The commit that records it changes runs/ only.
 
 ## The 200 kHz floor
 
